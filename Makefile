@@ -1,0 +1,58 @@
+PYTHON ?= python3
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CATALOGUE := signoff/primitives.toml
+PRIMITIVES := build/primitives
+CELLS := $(shell $(PYTHON) -m northresh_cells cells $(CATALOGUE))
+SOURCES := $(wildcard northresh_cells/*.py northresh_cells/primitives/*.py)
+
+CONFIGS := primitives opamp comparator multiplier memristor
+
+.PHONY: all primitives benches symbols signoff test clean FORCE
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+all: primitives benches symbols
+
+primitives: $(CELLS:%=$(PRIMITIVES)/%.mag)
+
+$(PRIMITIVES)/%.tcl $(PRIMITIVES)/%.spice: $(SOURCES)
+	$(PYTHON) -m northresh_cells write $* $(PRIMITIVES)
+
+# magic writes the .mag and .gds beside the script
+$(PRIMITIVES)/%.mag: $(PRIMITIVES)/%.tcl
+	cd $(PRIMITIVES) && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl > $*.magic.log 2>&1 < /dev/null
+	@grep -q "Generating output for cell $*" $(PRIMITIVES)/$*.magic.log || { cat $(PRIMITIVES)/$*.magic.log; exit 1; }
+	@test -s $@
+
+benches: build/benches/primitives/dtmos_p.sp
+
+build/benches/primitives/dtmos_p.sp: $(CATALOGUE) $(SOURCES)
+	$(PYTHON) -m northresh_cells benches $(CATALOGUE) build/benches/primitives
+
+symbols: build/xschem/.done
+
+build/xschem/.done: $(CATALOGUE) $(SOURCES)
+	$(PYTHON) -m northresh_cells symbols $(CATALOGUE) build/xschem
+	touch $@
+
+# every configuration runs at once; each verdict is kept, then all are judged together
+signoff: $(CONFIGS:%=build/verdicts/%.txt)
+	@echo "signoff/pending:"
+	@cat signoff/pending
+	@for config in $(CONFIGS); do tail -n 1 build/verdicts/$$config.txt; done
+	@! grep -q "^SIGNOFF \(FAIL\|ERROR\)" $^
+
+build/verdicts/%.txt: all FORCE
+	@mkdir -p build/verdicts
+	-signoff run signoff/$*.toml > $@ 2>&1
+	@cat $@
+	@grep -q "^SIGNOFF " $@ || { echo "signoff run signoff/$*.toml printed no verdict"; exit 1; }
+
+test: all
+	$(PYTHON) -m pytest -q
+	$(MAKE) signoff
+
+FORCE:
+
+clean:
+	rm -rf build

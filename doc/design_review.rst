@@ -1,0 +1,92 @@
+Design review
+=============
+
+Before design work began, the architecture was read against the requirements by reviewers who had no part in writing it and saw only those two documents.
+They worked concrete cases through it with small ngspice decks of one to four PDK devices, a small-signal model of the first-cut op-amp and hand calculation, and reported only faults that they could show with a failing case.
+No op-amp was simulated as a whole.
+The architecture was changed for every finding, and no limit of the specification was eased.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - coverage
+   * - R1
+     - M11 driven from the M8/M9 mirror gate is a second signal path of opposite sign. With a 20 nA tail, Cc of 2 pF and 10 pF load the phase margin was 14 to 46 degrees, against 41 to 81 degrees with a quiet bias node. With the input overdriven the output rests 130 to 498 mV from VSS, and at ff and 70 C a buffer that starts at VDD stays there. On the M6/M7 gate the 1.4 pF of M11 puts a pole near 30 kHz.
+     - high
+     - M11 mirrors its own NMOS diode M14, fed by a DTMOS leg M13 on the gate of M12, so its current is a fixed multiple of IBIAS and carries no signal.
+     - open: op-amp schematic and loop bench (loop at six corners, swing with 0.25 V of overdrive, buffer started from OUT at VDD at ff and 70 C)
+   * - R2
+     - With the inputs at analog ground the tail and the pair share 0.25 V. At ss and 0 C the tail kept 33 to 82 mV and 10 to 15 nA of a 20 nA bias, and 4 to 11 nA at +50 mV common mode. The unity-gain frequency then lands at 15 to 23 kHz against the 20 kHz row.
+     - high
+     - The sizing script predicts the tail current from the real tail voltage and the junction currents at ss and 0 C. Tail and diode are long, the pair runs at a source-gate voltage of at most 0.15 V there, the budget is 35 kHz at tt, and dummies in a DTMOS well sit on the well net.
+     - open: sizing script test against simulation at ss and 0 C, loop bench at +50 mV and -50 mV common mode
+   * - R3
+     - The layout check asked for one closed ring that encloses the well and connects to the gate, but a DTMOS PMOS has an inner n-tap ring on the gate and an outer substrate ring on VSS. Coded literally it fails every correct cell. Coded for the strapped ring only, a cell with the VSS ring around the well of M10 removed passes LVS, DRC, every row and the check.
+     - medium
+     - The check requires both rings.
+     - open: layout check for DTMOS rings (tap_ring_missing, guard_ring_missing faults and planted cases)
+   * - R4
+     - At the drive's zero crossing the tile current is set by the lag and offset of the voltage path. The first-cut op-amp lags 3.9 degrees at 2 kHz (pinch ratio 0.068) and 15 to 20 degrees at 8 kHz (0.26 to 0.34) against 0.05. An offset of 15 mV alone gives 0.3.
+     - high
+     - The tile's requirements are derived from the pinch rows before it is sized. The buffer feeding the last multiplier gets a larger IBIAS and at most 1 mV of systematic offset. Its bandwidth was first set at 160 kHz at ss and 70 C and is raised by S1 below. Mismatch rows with 30 samples were added as stretch rows.
+     - open: memristor tile and its pinch benches, from the requirements in doc/memristor.md
+   * - R5
+     - The PDK moves a 10 um cap_mim_m3_1 unit by +13.6 and -12.6 percent between its high and low settings. Against a nominal unit value a perfect array misses the 10 percent row at four corners.
+     - medium
+     - The bench compares the array with its unit count times one PDK unit placed in the same deck at the same corner.
+     - open: MIM array bench (six corners, cases just past 10 percent both ways)
+   * - R6
+     - The PDK's transistor subcircuits default as, ad, ps and pd to zero. A pfet_01v8_lvt at 0.5 V of forward bias then passed 58 nA at 0 C and 2.4 nA at 70 C for any width. With the areas of a 400 um device it passed 6.0 nA and 1.19 uA.
+     - medium
+     - Generators and analysis decks write as, ad, ps and pd from the drawn diffusion. The junction check runs at ff and 70 C, where M10 can see the full 0.5 V.
+     - partly covered: the DTMOS generators write as, ad, ps and pd from the drawn diffusion, and tests/test_junctions.py compares them with the netlist that signoff extracts, within 1 percent. Open: junction check at ff and 70 C (hand analysis).
+   * - R7
+     - In the buffer Vout minus Vin is +Vos, while open loop the output crosses where V(INP) minus V(INN) is -Vos. A sample of +3 mV reads -3 mV on a sweep of INP and the comparison fails by 6 mV. Taking absolute values would hide a swapped sense.
+     - low
+     - The sweep reports V(INN) minus V(INP), and the test compares signed values.
+     - open: offset cross-check bench (test with a planted sign swap)
+   * - R8
+     - Each ngspice process spends about 3.2 s loading the PDK library. The locked rows call for about 600 runs (op-amp 210, comparator 216, primitives 144), which is 33 minutes one at a time before DRC, LVS, extraction, fault copies and pytest, against 60 minutes for CI.
+     - medium
+     - CI time is counted in runs. Configurations run concurrently within the cores, each fault build remakes only what its patch touches, and pytest sweeps many points in one ngspice process.
+     - doc/run_counts.md (run-count table, timed on the DTMOS benches)
+   * - R9
+     - The reference biases the multiplier with VB1 = -0.15 V on an 8/2 um DTMOS device. In this PDK that gives 74 nA at ss and 0 C and 3.4 uA at ff and 70 C, so the two M7 branches alone take 6.8 uA of the tile's 8.6 uA, and the squaring constant behind lobe_2k moves by a factor of 29.
+     - medium
+     - The multiplier's bias is mirrored from a bias input, one tile bias input feeds every op-amp and multiplier, and a current table of every branch is held against 8.6 uA.
+     - open: multiplier bias table (six corners)
+
+Second review
+-------------
+
+The architecture as changed above was read a second time against the specification.
+That reading simulated nothing, and its cases are arithmetic taken from the two documents.
+The study recorded with S2 was run afterwards to show that case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 25 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - coverage
+   * - S1
+     - Pinch ratio budget. At 8 kHz a buffer with a unity-gain frequency of 160 kHz lags atan(8/160) = 2.86 degrees, and sin(2.86 degrees) = 0.050 takes the whole 0.05 of pinch_8k. The allowed 1 mV of offset adds 1/50 = 0.020. The lag term changes sign between the rising and the falling zero crossing while the offset does not, so the two add fully at one crossing and give 0.070. With 1 mV of offset the lag term may be only 0.030, which needs 8 kHz / tan(asin(0.030)) = 267 kHz before any margin.
+     - high
+     - Lag and offset are budgeted together. The tile's buffer needs at least 270 kHz plus margin at every corner with 1 mV of offset, and IBIAS, headroom and the current table are derived from that figure. The figure is a floor, because the cubic term raises the ratio above this sum (doc/memristor.md).
+     - holds (arithmetic above). The tile is not built, and the case stands on the pending list under unbuilt:memristor:requirements.
+   * - S2
+     - Flux operating point. With memductance W = alpha + 3 beta phi^2 and a settled drive v = V sin(wt), the flux is phi = phi0 - (V/w) cos(wt). For phi0 = 0, phi^2 = (V/w)^2 (1 - (v/V)^2), so the current is a single-valued function of v and the lobe area is zero against lobe_2k of at least 0.05. In an integrator without DC feedback phi0 is set by the op-amp's offset, and 1 mV times 45 dB is 178 mV of the 250 mV half rail. A transient started at phi = 0 has phi0 = V/w and shows lobes in its first periods, so a short bench can pass while the settled loop closes or saturates.
+     - high
+     - A controlled flux offset (or flux-path phase) with defined DC feedback around the integrator, sized from lobe_2k at every corner. Loops are measured only after the flux mean has settled.
+     - holds, shown by the flux offset study: ``ngspice -b benches/studies/flux_offset.sp`` printed lobe_ratio_start_zero = 0.461152 and lobe_ratio_mean_zero = 5.97546E-07. The tile is not built, and the case stands on the pending list under unbuilt:memristor:requirements.

@@ -1,0 +1,51 @@
+import argparse
+import sys
+from pathlib import Path
+
+from . import benches, catalogue
+from .primitives import build
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m northresh_cells")
+    commands = parser.add_subparsers(dest="command", required=True)
+    listing = commands.add_parser("cells", help="print the catalogue's cell names")
+    listing.add_argument("config")
+    writing = commands.add_parser("write", help="write a cell's Magic script and subcircuit")
+    writing.add_argument("cell")
+    writing.add_argument("folder")
+    writing.add_argument("--kit", default="sky130")
+    decks = commands.add_parser("benches", help="write the current-gain testbenches")
+    decks.add_argument("config")
+    decks.add_argument("folder")
+    symbols = commands.add_parser("symbols", help="write the catalogue's xschem symbols")
+    symbols.add_argument("config")
+    symbols.add_argument("folder")
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.command == "cells":
+            print("\n".join(catalogue.names(arguments.config)))
+        elif arguments.command == "write":
+            cell = build(arguments.cell, kit=arguments.kit)
+            folder = Path(arguments.folder)
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / f"{cell.name}.tcl").write_text(cell.tcl())
+            (folder / f"{cell.name}.spice").write_text(cell.spice)
+        elif arguments.command == "benches":
+            names = catalogue.names(arguments.config)
+            folder = Path(arguments.folder)
+            folder.mkdir(parents=True, exist_ok=True)
+            for flavour in ("p", "n"):
+                (folder / f"dtmos_{flavour}.sp").write_text(benches.current_gain(names, flavour))
+        elif arguments.command == "symbols":
+            from .xschem import write_symbols
+            write_symbols(catalogue.cells(arguments.config), Path(arguments.folder))
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

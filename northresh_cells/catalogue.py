@@ -1,0 +1,28 @@
+"""The catalogue of sized primitives, as listed in a signoff configuration."""
+
+import tomllib
+from pathlib import Path
+
+from .primitives import build
+
+
+class CatalogueError(ValueError):
+    pass
+
+
+def names(config):
+    path = Path(config)
+    if not path.is_file():
+        raise CatalogueError(f"no catalogue at {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CatalogueError(f"{path} is not TOML: {error}") from error
+    cells = data.get("library", {}).get("cells")
+    if not cells:
+        raise CatalogueError(f"{path} lists no [library] cells")
+    return list(cells)
+
+
+def cells(config, kit="sky130"):
+    return [build(name, kit=kit) for name in names(config)]

@@ -1,0 +1,33 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CATALOGUE = ROOT / "signoff" / "primitives.toml"
+BUILT = ROOT / "build" / "primitives"
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH")
+    return path
+
+
+@pytest.fixture(scope="session")
+def built():
+    """The catalogue as make builds it; a cell that is missing fails the test."""
+    subprocess.run(["make", "-C", str(ROOT), "primitives"], check=True, capture_output=True, text=True)
+    return BUILT
+
+
+def magic(script, folder):
+    rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    path = Path(folder) / "run.tcl"
+    path.write_text(script)
+    result = subprocess.run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), str(path)],
+                            cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    return result

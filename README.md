@@ -1,0 +1,38 @@
+# northresh_cells
+
+northresh_cells is a Python library of SKY130 layout primitives for circuits that run from a 0.5 V rail split as +0.25 V and -0.25 V. Each generator writes a Magic Tcl script, an xschem symbol and a SPICE subcircuit for a cell whose name carries its sizes (`dtmos_pfet_w4_l2_f2` is a DTMOS pfet_01v8_lvt of 4 um total width and 2 um length in two fingers). Magic runs the script in batch and writes the layout into build/.
+
+## Cells
+
+| generator | cell | ports |
+|---|---|---|
+| dtmos_pfet | pfet_01v8_lvt fingers in an own n-well, an n-tap ring strapped to the gates, a substrate tap ring | D G S VSS |
+| dtmos_nfet | nfet_01v8_lvt fingers in a p-well over deep n-well, a p-tap ring strapped to the gates, an n-tap ring on the deep n-well, a substrate tap ring | D G S VDD VSS |
+| guard_ring | closed p-tap ring around a box | RING |
+
+The catalogue of built sizes is the cell list in signoff/primitives.toml. The subcircuits give as, ad, ps and pd from the drawn diffusion, split the way Magic's extraction splits shared regions, with perimeters that include the gate edge because the kit's models run with permod = 1. Symbols are generated into northresh_cells/xschem/ and committed.
+
+## Tools
+
+The flow needs Magic, netgen, ngspice, KLayout, xschem, GNU make, Python 3.11 with the packages in pyproject.toml, and the sky130A kit under PDK_ROOT (default /opt/pdk). It also needs `signoff`, the sign-off command installed on the machine, which judges DRC, LVS, extraction and every specification row. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+## Commands
+
+On a fresh machine, from the checkout:
+
+| job | command |
+|---|---|
+| build and sign off the library | `python3 -m pip install -e . && make -j$(nproc) signoff` |
+| run the tests | `bash .ci/run` |
+
+`.ci/run` installs what the tests use, checks for every tool, then runs `make test`, which builds every layout and netlist, runs pytest, runs `signoff run` on every configuration at once and prints signoff/pending. It fails when a test fails or a sign-off ends in FAIL or ERROR.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| northresh_cells/ | the package: layout writer, generators, catalogue, testbench writer, symbols |
+| benches/ | ngspice testbenches; the primitives' decks are typed out from the catalogue |
+| signoff/ | configurations, copies of the specification's limits, pending list |
+| tests/ | pytest; tests/cases holds inputs that the project writes |
+| doc/ | design review, run counts, block descriptions |
