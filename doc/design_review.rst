@@ -57,7 +57,7 @@ Findings
      - Each ngspice process spends about 3.2 s loading the PDK library. The locked rows call for about 600 runs (op-amp 210, comparator 216, primitives 144), which is 33 minutes one at a time before DRC, LVS, extraction, fault copies and pytest, against 60 minutes for CI.
      - medium
      - CI time is counted in runs. Configurations run concurrently within the cores, each fault build remakes only what its patch touches, and pytest sweeps many points in one ngspice process.
-     - doc/run_counts.md (run-count table, timed on the DTMOS benches)
+     - doc/run_counts.md: 510 runs over all configurations with mismatch rows at one corner unless they list more, and 0.35 to 0.39 s a run measured on the DTMOS benches as signoff writes them
    * - R9
      - The reference biases the multiplier with VB1 = -0.15 V on an 8/2 um DTMOS device. In this PDK that gives 74 nA at ss and 0 C and 3.4 uA at ff and 70 C, so the two M7 branches alone take 6.8 uA of the tile's 8.6 uA, and the squaring constant behind lobe_2k moves by a factor of 29.
      - medium

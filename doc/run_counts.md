@@ -1,0 +1,29 @@
+# ngspice run counts
+
+CI time is planned in ngspice runs, because every run pays for loading the PDK's models. signoff runs each bench once per corner, and the rows that read the same bench share those runs. A mismatch row runs its samples at the corners it lists, or at the first typical corner (tt_cold) when it lists none. Stretch rows run like binding ones.
+
+| configuration | benches at six corners | mismatch samples | runs |
+|---|---|---|---|
+| primitives | dtmos_p, dtmos_n, mirror, mim: 4 x 6 = 24 | mirror_mc and pair_mc, 30 each at tt_cold: 60 | 84 |
+| opamp | loop, supply, swing, cmrr, psrr: 5 x 6 = 30 | offset, 30 at each of six corners, shared by offset and offset_neg: 180 | 210 |
+| comparator | ct_step, ct_hyst, latch_step, latch_kick, latch_nvt_step, latch_nvt_kick: 6 x 6 = 36 | ct_offset, latch_offset, latch_nvt_offset, 30 each at tt_cold: 90 | 126 |
+| multiplier | mult: 1 x 6 = 6 | none | 6 |
+| memristor | loop_2k, loop_8k, loops, supply: 4 x 6 = 24 | pinch rows on loop_2k and loop_8k, 30 each at tt_cold: 60 | 84 |
+| all | | | 510 |
+
+The offset cross-check (three seeds of the offset_sweep bench) is a project test and adds 3 runs outside signoff. Faults add the runs of the rows that they name.
+
+## Time per run
+
+The time was measured on the DTMOS benches, whose deck is one operating point, so it is almost all model loading.
+
+| what | command | wall time |
+|---|---|---|
+| one signoff deck of dtmos_p or dtmos_n at tt_cold | `ngspice -b build/signoff/primitives/spec/dtmos_p/tt_cold/run.sp` (and dtmos_n), three times each | 0.35 to 0.39 s |
+| the same bench through signoff | `signoff sim signoff/primitives.toml dtmos_p --corner tt_cold`, twice | 3.2 to 3.7 s |
+| an empty deck with `.lib libs.tech/combined/sky130.lib.spice tt` | `ngspice -b load.sp`, with `set ngbehavior=hsa` and one thread in .spiceinit, three times | 5.3 to 7.2 s |
+| `signoff run signoff/primitives.toml` with 12 bench runs, DRC, LVS and extraction of five cells | `time signoff run signoff/primitives.toml` | 5.2 s |
+
+signoff's decks include the model files of one corner directly and load ten to twenty times faster than a deck that reads the combined library with `.lib`.
+
+At 0.4 s a run, the 510 runs take about 3.5 minutes one after another before the longer transient and AC analyses are counted. The configurations run at once under `make -j` (one signoff run each, on a machine with 8 cores here), so the op-amp's 210 runs set the wall time. Transient benches will cost more per run. At 10 s a run the op-amp's 210 runs would take 35 minutes one after another, so its benches must be timed again against the 60 minutes of CI when they exist.
