@@ -35,4 +35,4 @@ The benches dtmos_p and dtmos_n set |VGS| = 0.2 V and |VDS| = 0.25 V on each cat
 | dtmos_nfet_w4_l2_f2 | 4.93 | 3.38 | 5.06 | 3.49 | 4.77 | 3.27 |
 | dtmos_nfet_w20_l1_f4 | 4.56 | 3.18 | 4.70 | 3.28 | 4.40 | 3.07 |
 
-The gain is lowest at ff and 70 C, where the threshold is already low and the body effect buys least.
+The gain falls with temperature, because the same threshold shift is worth fewer thermal voltages when hot.
