@@ -44,7 +44,7 @@ signoff: $(CONFIGS:%=build/verdicts/%.txt)
 
 build/verdicts/%.txt: all FORCE
 	@mkdir -p build/verdicts
-	-signoff run signoff/$*.toml > $@ 2>&1
+	-signoff run -v signoff/$*.toml > $@ 2>&1
 	@cat $@
 	@grep -q "^SIGNOFF " $@ || { echo "signoff run signoff/$*.toml printed no verdict"; exit 1; }
 
