@@ -1,7 +1,4 @@
-"""Process facts for the SKY130 kit as it lies under PDK_ROOT."""
-
-import os
-from pathlib import Path
+"""Process facts for the SKY130 kit."""
 
 KITS = ("sky130",)
 
@@ -25,21 +22,6 @@ def check_kit(name):
     if name not in KITS:
         raise KitError(f"unknown kit '{name}': this library is drawn for {', '.join(KITS)} only")
     return name
-
-
-def pdk_root():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    if not (root / "sky130A").is_dir():
-        raise KitError(f"no sky130A under PDK_ROOT ({root})")
-    return root
-
-
-def magicrc():
-    return pdk_root() / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-
-
-def spice_library():
-    return pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
 def snap(value):

@@ -16,18 +16,6 @@ class Box:
         if self.x2 < self.x1 or self.y2 < self.y1:
             raise ValueError(f"box with negative size: {self}")
 
-    @property
-    def width(self):
-        return self.x2 - self.x1
-
-    @property
-    def height(self):
-        return self.y2 - self.y1
-
-    @property
-    def area(self):
-        return self.width * self.height
-
     def grow(self, dx, dy=None):
         dy = dx if dy is None else dy
         return Box(self.x1 - dx, self.y1 - dy, self.x2 + dx, self.y2 + dy)
@@ -56,16 +44,6 @@ class Layout:
 
     def port(self, text, layer, box):
         self.labels.append(Label(text, layer, box, len(self.labels) + 1))
-
-    def boxes(self, *layers):
-        return [box for layer, box in self.shapes if layer in layers]
-
-    def bbox(self):
-        boxes = [box for _, box in self.shapes]
-        result = boxes[0]
-        for box in boxes[1:]:
-            result = result.union(box)
-        return result
 
     def tcl(self, generator):
         lines = [

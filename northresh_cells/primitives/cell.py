@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from ..layout import Layout
 
@@ -10,7 +10,6 @@ class Cell:
     layout: Layout
     spice: str
     generator: str
-    pins: dict = field(default_factory=dict)
 
     def tcl(self):
         return self.layout.tcl(self.generator)

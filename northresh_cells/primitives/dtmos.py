@@ -54,8 +54,7 @@ def junctions(finger, l, fingers):
             area = length * finger * share
             perimeter = (2 * length + 2 * finger) * share
             pair[net] = (area, perimeter)
-        rows.append({"as": pair["S"][0], "ps": pair["S"][1], "ad": pair["D"][0], "pd": pair["D"][1],
-                     "source_left": left[2] == "S"})
+        rows.append({"as": pair["S"][0], "ps": pair["S"][1], "ad": pair["D"][0], "pd": pair["D"][1]})
     return rows
 
 
@@ -144,13 +143,12 @@ def _dtmos(flavour, w, l, fingers, kit):
     for port in order:
         layout.port(port, "metal1", ports[port])
 
-    lines = [f"* written by northresh_cells.primitives.dtmos", f".subckt {name} {' '.join(order)}"]
+    lines = ["* written by northresh_cells.primitives.dtmos", f".subckt {name} {' '.join(order)}"]
     for index, row in enumerate(junctions(finger, l, fingers)):
-        left, right_net = ("S", "D") if row["source_left"] else ("D", "S")
         lines.append(f"XM{index + 1} D G S G {facts['model']} w={finger:g} l={l:g} "
                      f"as={row['as']:.6g} ad={row['ad']:.6g} ps={row['ps']:.6g} pd={row['pd']:.6g}")
     lines.append(f".ends {name}")
-    return Cell(name, order, layout, "\n".join(lines) + "\n", f"northresh_cells.primitives.dtmos")
+    return Cell(name, order, layout, "\n".join(lines) + "\n", "northresh_cells.primitives.dtmos")
 
 
 def dtmos_pfet(w, l, f=1, kit="sky130"):
