@@ -1,7 +1,7 @@
 """Testbench decks typed out from the catalogue, one line group per catalogue cell."""
 
 from .kit import NFET, PFET
-from .primitives.dtmos import junctions, check_sizes
+from .primitives.dtmos import check_sizes, fingers_of
 from . import sizes
 
 # |VGS| and |VDS| of the current-gain rows
@@ -13,11 +13,7 @@ def _reference(index, flavour, values, source, drain, gate):
     model = PFET if flavour == "p" else NFET
     fingers = int(values["f"])
     finger = check_sizes(model, values["w"], values["l"], fingers)
-    lines = []
-    for number, row in enumerate(junctions(finger, values["l"], fingers), start=1):
-        lines.append(f"xref{index}_{number} {drain} {gate} {source} {source} {model} w={finger:g} l={values['l']:g} "
-                     f"as={row['as']:.6g} ad={row['ad']:.6g} ps={row['ps']:.6g} pd={row['pd']:.6g}")
-    return lines
+    return fingers_of(model, finger, values["l"], fingers, f"xref{index}_", f"{drain} {gate} {source} {source}")
 
 
 def current_gain(names, flavour):

@@ -58,6 +58,13 @@ def junctions(finger, l, fingers):
     return rows
 
 
+def fingers_of(model, finger, l, fingers, prefix, nets):
+    """One kit device line a finger, named PREFIX1, PREFIX2 and so on, on the nets d g s b."""
+    return [f"{prefix}{number} {nets} {model} w={finger:g} l={l:g} "
+            f"as={row['as']:.6g} ad={row['ad']:.6g} ps={row['ps']:.6g} pd={row['pd']:.6g}"
+            for number, row in enumerate(junctions(finger, l, fingers), start=1)]
+
+
 def _dtmos(flavour, w, l, fingers, kit):
     check_kit(kit)
     facts = FLAVOURS[flavour]
@@ -144,9 +151,7 @@ def _dtmos(flavour, w, l, fingers, kit):
         layout.port(port, "metal1", ports[port])
 
     lines = ["* written by northresh_cells.primitives.dtmos", f".subckt {name} {' '.join(order)}"]
-    for index, row in enumerate(junctions(finger, l, fingers)):
-        lines.append(f"XM{index + 1} D G S G {facts['model']} w={finger:g} l={l:g} "
-                     f"as={row['as']:.6g} ad={row['ad']:.6g} ps={row['ps']:.6g} pd={row['pd']:.6g}")
+    lines += fingers_of(facts["model"], finger, l, fingers, "XM", "D G S G")
     lines.append(f".ends {name}")
     return Cell(name, order, layout, "\n".join(lines) + "\n", "northresh_cells.primitives.dtmos")
 
