@@ -3,11 +3,12 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CATALOGUE := signoff/primitives.toml
 PRIMITIVES := build/primitives
 CELLS := $(shell $(PYTHON) -m northresh_cells cells $(CATALOGUE))
+DTMOS_CELLS := $(shell $(PYTHON) -m northresh_cells cells --dtmos $(CATALOGUE))
 SOURCES := $(wildcard northresh_cells/*.py northresh_cells/primitives/*.py)
 
 CONFIGS := primitives opamp comparator multiplier memristor
 
-.PHONY: all primitives benches symbols signoff test clean FORCE
+.PHONY: all primitives benches symbols check-dtmos signoff test clean FORCE
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -35,6 +36,13 @@ build/xschem/.done: $(CATALOGUE) $(SOURCES)
 	$(PYTHON) -m northresh_cells symbols $(CATALOGUE) build/xschem
 	touch $@
 
+# every DTMOS catalogue cell, each verdict printed before the status is judged
+check-dtmos: primitives
+	@test -n "$(DTMOS_CELLS)" || { echo "the catalogue lists no DTMOS cell, or it could not be read"; exit 1; }
+	@status=0; for cell in $(DTMOS_CELLS); do \
+		$(PYTHON) -m northresh_cells.checks.dtmos $(PRIMITIVES)/$$cell.gds $(PRIMITIVES)/$$cell.spice || status=1; \
+	done; exit $$status
+
 # every configuration runs at once; each verdict is kept, then all are judged together
 signoff: $(CONFIGS:%=build/verdicts/%.txt)
 	@echo "signoff/pending:"
@@ -50,6 +58,7 @@ build/verdicts/%.txt: all FORCE
 
 test: all
 	$(PYTHON) -m pytest -q
+	$(MAKE) check-dtmos
 	$(MAKE) signoff
 
 FORCE:

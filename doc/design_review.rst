@@ -32,7 +32,7 @@ Findings
      - The layout check asked for one closed ring that encloses the well and connects to the gate, but a DTMOS PMOS has an inner n-tap ring on the gate and an outer substrate ring on VSS. Coded literally it fails every correct cell. Coded for the strapped ring only, a cell with the VSS ring around the well of M10 removed passes LVS, DRC, every row and the check.
      - medium
      - The check requires both rings.
-     - open: layout check for DTMOS rings (tap_ring_missing, guard_ring_missing faults and planted cases)
+     - The check ``python3 -m northresh_cells.checks.dtmos`` requires, for every device whose gate and body share a net, a closed inner ring on the gate's net and closed outer rings on VSS (and on VDD over the deep n-well), each with contacts on every side. tests/test_dtmos_check.py passes every DTMOS catalogue cell and fails 18 planted cases in tests/cases/dtmos (strap cut, inner, substrate and deep n-well rings removed or opened, ring sides without contacts), and a substrate ring 3 um out does not stand in for a removed one. Open: the tap_ring_missing and guard_ring_missing faults on the op-amp layout.
    * - R4
      - At the drive's zero crossing the tile current is set by the lag and offset of the voltage path. The first-cut op-amp lags 3.9 degrees at 2 kHz (pinch ratio 0.068) and 15 to 20 degrees at 8 kHz (0.26 to 0.34) against 0.05. An offset of 15 mV alone gives 0.3.
      - high

@@ -11,6 +11,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     listing = commands.add_parser("cells", help="print the catalogue's cell names")
     listing.add_argument("config")
+    listing.add_argument("--dtmos", action="store_true", help="only cells that hold a DTMOS device")
     writing = commands.add_parser("write", help="write a cell's Magic script and subcircuit")
     writing.add_argument("cell")
     writing.add_argument("folder")
@@ -25,7 +26,10 @@ def main(argv=None):
 
     try:
         if arguments.command == "cells":
-            print("\n".join(catalogue.names(arguments.config)))
+            names = catalogue.names(arguments.config)
+            if arguments.dtmos:
+                names = [name for name in names if catalogue.has_dtmos(name)]
+            print("\n".join(names))
         elif arguments.command == "write":
             cell = build(arguments.cell, kit=arguments.kit)
             folder = Path(arguments.folder)

@@ -3,6 +3,7 @@
 import tomllib
 from pathlib import Path
 
+from .checks.dtmos import dtmos_devices, schematic_devices
 from .primitives import build
 
 
@@ -26,3 +27,8 @@ def names(config):
 
 def cells(config, kit="sky130"):
     return [build(name, kit=kit) for name in names(config)]
+
+
+def has_dtmos(name, kit="sky130"):
+    cell = build(name, kit=kit)
+    return bool(dtmos_devices(schematic_devices(cell.spice, name, cell.name)))

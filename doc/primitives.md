@@ -12,6 +12,22 @@ The fingers share one diffusion strip, with sources at both ends, so a cell of f
 
 The SPICE subcircuit writes one kit device per finger with as, ad, ps and pd from the drawn diffusion. A region shared by two fingers is split between them, and perimeters include the edge along the gate, because the kit's models run with permod = 1. These are the values that Magic extracts (tests/test_junctions.py holds them within 1 percent).
 
+## Layout check
+
+LVS sees a cut strap only as a changed net and does not see a missing guard ring at all, because the substrate stays tied through other taps and the vertical PNP is not in the PDK's models. The check `python3 -m northresh_cells.checks.dtmos CELL.gds CELL.spice` reads the GDS that Magic writes and the schematic subcircuit (flattened through the subcircuits that the file defines). Every device whose gate and body share a net, other than a body on VSS, is a DTMOS device and needs the following.
+
+| item | pfet | nfet |
+|---|---|---|
+| well | inside an n-well | inside a p-well over deep n-well (deep n-well not covered by n-well) |
+| inner ring | closed n-tap ring inside the well around the channel | closed p-tap ring inside the p-well around the channel |
+| strap | inner ring on the gate's net, through contacts, local interconnect and metal | the same |
+| deep n-well ring | | closed n-tap ring over the deep n-well around the p-well, on VDD |
+| substrate ring | closed p-tap ring outside every well around the n-well, at most 2 um from it, on VSS | the same around the deep n-well |
+
+Each ring side must carry tap contacts over at least half the length of the ring's inner edge on that side. Cuts less than 1 um apart count as one run, so an ordinary contact array counts in full, while a side with a stretch of more than a micron without cuts leaves that stretch to the tap's sheet resistance. A substrate ring farther than 2 um from its well does not count as that well's ring, so a block-wide ring cannot stand in for a missing one. Rings must be rectangles, and a ring of another shape stops the check with an error. Supplies are found by the labels VSS and VDD in the layout.
+
+Schematic devices are found in the layout by type, W and L within 1 percent, taking channels from the lower left. A plain device of the same type and size placed before a DTMOS device can therefore be judged in its place, which tests/test_dtmos_check.py keeps as a listed miss. The check prints one line a device and a count, and exits 1 on a miss and 2 on input that it cannot read (a missing file, a cell not in the GDS, a schematic line that it cannot parse, a schematic without DTMOS devices, or none of them found in the layout). `make check-dtmos` runs it on every DTMOS catalogue cell, and CI fails on a miss.
+
 ## Catalogue
 
 | cell | W/L (um) | fingers | area (um2) |
