@@ -8,11 +8,11 @@ SOURCES := $(wildcard northresh_cells/*.py northresh_cells/primitives/*.py)
 
 CONFIGS := primitives opamp comparator multiplier memristor
 
-.PHONY: all primitives benches symbols check-dtmos signoff test clean FORCE
+.PHONY: all primitives benches symbols analysis check-dtmos signoff test clean FORCE
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: primitives benches symbols
+all: primitives benches symbols analysis
 
 primitives: $(CELLS:%=$(PRIMITIVES)/%.mag)
 
@@ -35,6 +35,22 @@ symbols: build/xschem/.done
 build/xschem/.done: $(CATALOGUE) $(SOURCES)
 	$(PYTHON) -m northresh_cells symbols $(CATALOGUE) build/xschem
 	touch $@
+
+# fixtures and sizing remade beside the committed copies, which signoff's rebuilt check compares
+ANALYSIS := $(wildcard northresh_cells/analysis/*.py)
+FIXTURES := $(wildcard tests/cases/analysis/*.csv)
+
+analysis: build/analysis/sizing.toml build/analysis/fixtures/.done
+
+build/analysis/fixtures/.done: $(ANALYSIS) $(SOURCES)
+	@mkdir -p $(@D)
+	$(PYTHON) -m northresh_cells.analysis sweep --folder $(@D)
+	$(PYTHON) -m northresh_cells.analysis capacitance --folder $(@D)
+	touch $@
+
+build/analysis/sizing.toml: $(ANALYSIS) $(FIXTURES)
+	@mkdir -p $(@D)
+	$(PYTHON) -m northresh_cells.analysis size --sizing $@ > build/analysis/sizing.txt
 
 # every DTMOS catalogue cell, each verdict printed before the status is judged
 check-dtmos: primitives

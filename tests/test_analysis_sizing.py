@@ -1,0 +1,153 @@
+import math
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+
+import pytest
+
+from conftest import ROOT
+from northresh_cells.analysis import capacitance, fits, junction, opamp, sizing, spice
+from northresh_cells.analysis.opamp import Design, Device
+
+SIZING = ROOT / "cells" / "ulv_opamp" / "sizing.toml"
+CHECKED = ("tt_cold", "ss_cold")
+
+
+def committed_design():
+    data = tomllib.loads(SIZING.read_text())
+    parts = []
+    for row in data["device"]:
+        drain, gate, source, body = row["nets"].split()
+        parts.append(Device(row["name"], row["role"], row["flavour"], row["w"], row["finger"], row["length"],
+                            drain, gate, source, body))
+    return Design(tuple(parts), data["ibias_na"] * 1e-9, data["cc_pf"] * 1e-12)
+
+
+@pytest.fixture(scope="module")
+def model():
+    return fits.load()
+
+
+@pytest.fixture(scope="module")
+def predicted(model):
+    capacitances = capacitance.load()
+    design = committed_design()
+    return {corner: sizing.evaluate(model, capacitances, design, corner) for corner in CHECKED}
+
+
+@pytest.fixture(scope="module")
+def simulated(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sizing")
+    design = committed_design()
+
+    def one(corner):
+        output = spice.run(opamp.loop_deck(design, spice.BY_NAME[corner]), folder / corner)
+        return corner, spice.figures(output)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return dict(pool.map(one, CHECKED))
+
+
+# the committed sizing
+
+def test_sizing_names_every_device_of_the_op_amp():
+    names = [device.name for device in committed_design().devices]
+    assert sorted(names) == sorted(f"M{number}" for number in range(1, 15))
+
+
+def test_sizing_file_loads_for_the_junction_check():
+    table = junction.load_sizing(SIZING)
+    assert table.forward_bias["M10"] == pytest.approx(0.5)
+    assert max(table.forward_bias, key=table.forward_bias.get) == "M10"
+
+
+def test_pair_meets_the_source_gate_budget_at_ss_cold(predicted):
+    voltages = predicted["ss_cold"].voltages
+    assert voltages["tail"] - voltages["inp"] <= sizing.PAIR_VSG_SS_COLD
+
+
+# against ngspice on the same devices, one point for each kind of figure
+
+def test_tail_current_at_ss_cold_against_simulation(predicted, simulated):
+    assert -predicted["ss_cold"].currents["M1"] == pytest.approx(simulated["ss_cold"]["tail_a"], rel=0.15)
+
+
+def test_supply_current_against_simulation(predicted, simulated):
+    assert predicted["tt_cold"].supply_a == pytest.approx(simulated["tt_cold"]["-i(vvdd)"], rel=0.15)
+
+
+# The model's drain term under-predicts the output conductance of the short devices (see the gds
+# miss in test_analysis_fits.py), so the predicted gain runs high.
+@pytest.mark.xfail(strict=True, reason="listed miss: predicted DC gain 63.0 dB against 58.1 dB simulated at "
+                   "tt_cold, beyond 3.5 dB (a factor of 1.5)")
+def test_dc_gain_against_simulation(predicted, simulated):
+    assert predicted["tt_cold"].dc_gain_db == pytest.approx(simulated["tt_cold"]["dc_gain_db"], abs=3.5)
+
+
+def test_dc_gain_within_a_factor_of_two(predicted, simulated):
+    assert abs(predicted["tt_cold"].dc_gain_db - simulated["tt_cold"]["dc_gain_db"]) < 20 * math.log10(2)
+
+
+def test_unity_gain_frequency_against_simulation(predicted, simulated):
+    assert predicted["tt_cold"].ugf_hz == pytest.approx(simulated["tt_cold"]["ugf_hz"], rel=0.25)
+
+
+def test_phase_margin_against_simulation(predicted, simulated):
+    assert predicted["tt_cold"].phase_margin_deg == pytest.approx(simulated["tt_cold"]["phase_margin_deg"],
+                                                                  rel=0.25)
+
+
+# rows and choice
+
+def figures(**changes):
+    base = sizing.Figures("tt_cold", {}, {}, 60.0, 30e3, 60.0, 1e-6, 0.0, 1e-3, 0.05, 0.05, {})
+    return replace(base, **changes)
+
+
+@pytest.mark.parametrize("changes, row", [
+    ({"dc_gain_db": 44.99}, "dc_gain"),
+    ({"ugf_hz": 19.99e3}, "ugf"),
+    ({"phase_margin_deg": 49.99}, "phase_margin"),
+    ({"supply_a": 2.001e-6}, "supply_current"),
+    ({"offset_v": 0.0, "sigma_v": 5.001e-3}, "offset"),
+    ({"offset_v": -3e-3, "sigma_v": 4.001e-3}, "offset"),
+    ({"high_margin_v": 0.1001}, "swing"),
+    ({"low_margin_v": 0.1001}, "swing"),
+])
+def test_row_just_past_its_limit_is_a_miss(changes, row):
+    assert sizing.misses([figures(**changes)]) == [f"{row} at tt_cold"]
+
+
+@pytest.mark.parametrize("changes", [
+    {"dc_gain_db": 45.0}, {"ugf_hz": 20e3}, {"phase_margin_deg": 50.0}, {"supply_a": 2e-6},
+    {"offset_v": 0.0, "sigma_v": 4.999e-3}, {"high_margin_v": 0.1}, {"low_margin_v": 0.0999},
+])
+def test_row_at_its_limit_is_met(changes):
+    assert sizing.misses([figures(**changes)]) == []
+
+
+def test_choice_prefers_fewer_misses_in_either_order():
+    good = [figures()]
+    bad = [figures(ugf_hz=10e3)]
+    assert sizing.score(good) > sizing.score(bad)
+    candidates = [(sizing.score(results), name, results) for name, results in (("good", good), ("bad", bad))]
+    assert max(candidates, key=lambda item: item[0])[1] == "good"
+    assert max(reversed(candidates), key=lambda item: item[0])[1] == "good"
+
+
+def test_choice_prefers_the_larger_worst_margin_in_either_order():
+    wide = [figures(phase_margin_deg=80.0)]
+    thin = [figures(phase_margin_deg=66.5)]
+    candidates = [(sizing.score(results), name) for name, results in (("wide", wide), ("thin", thin))]
+    assert max(candidates)[1] == "wide"
+    assert max(reversed(candidates))[1] == "wide"
+
+
+# the inverter output stage of the reference paper
+
+def test_no_inverter_size_holds_both_rows(model):
+    capacitances = capacitance.load()
+    rows = sizing.inverter_study(model, capacitances, committed_design())
+    assert rows
+    for _, results in rows:
+        found = sizing.misses(results)
+        assert "phase_margin at ss_cold" in found or "supply_current at ff_hot" in found

@@ -10,6 +10,12 @@ northresh_cells is a Python library of SKY130 layout primitives for circuits tha
 | dtmos_nfet | nfet_01v8_lvt fingers in a p-well over deep n-well, a p-tap ring strapped to the gates, an n-tap ring on the deep n-well, a substrate tap ring | D G S VDD VSS |
 | guard_ring | closed p-tap ring around a box | RING |
 
+The layout check `python3 -m northresh_cells.checks.dtmos CELL.gds CELL.spice` fails any DTMOS device whose strapped inner tap ring or outer rings are missing, open or short of contacts on a side (doc/primitives.md). `make check-dtmos` runs it on every DTMOS catalogue cell.
+
+## Hand analysis
+
+`python3 -m northresh_cells.analysis` fits equations (10) and (11) of "An Ultra Low-Voltage Ultra Low-Power Memristor" to ngspice sweeps of the lvt devices and sizes the op-amp from them. Its subcommands are `sweep` and `capacitance` (remake the fixtures in tests/cases/analysis), `fits` (print the fitted parameters), `junction` (forward-bias junction check of the op-amp's DTMOS devices) and `size` (write cells/ulv_opamp/sizing.toml and print the predicted figures; `--simulate` and `--inverter` add the ngspice check and the inverter output study). doc/analysis.md holds the results.
+
 The catalogue of built sizes is the cell list in signoff/primitives.toml. The subcircuits give as, ad, ps and pd from the drawn diffusion, split the way Magic's extraction splits shared regions, with perimeters that include the gate edge because the kit's models run with permod = 1. Symbols are generated into northresh_cells/xschem/ and committed.
 
 ## Tools
@@ -25,14 +31,15 @@ On a fresh machine, from the checkout:
 | build and sign off the library | `python3 -m pip install -e . && make -j$(nproc) signoff` |
 | run the tests | `bash .ci/run` |
 
-`.ci/run` installs what the tests use, checks for every tool, then runs `make test`, which builds every layout and netlist, runs pytest, runs `signoff run` on every configuration at once and prints signoff/pending. It fails when a test fails or a sign-off ends in FAIL or ERROR.
+`.ci/run` installs what the tests use, checks for every tool, then runs `make test`, which builds every layout, netlist and analysis fixture, runs pytest and the DTMOS layout check, runs `signoff run` on every configuration at once and prints signoff/pending. It fails when a test fails or a sign-off ends in FAIL or ERROR.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
-| northresh_cells/ | the package: layout writer, generators, catalogue, testbench writer, symbols |
+| northresh_cells/ | the package: layout writer, generators, catalogue, testbench writer, symbols, layout check, hand analysis |
+| cells/ | per block: the op-amp's sizing table |
 | benches/ | ngspice testbenches; the primitives' decks are typed out from the catalogue |
 | signoff/ | configurations, copies of the specification's limits, pending list |
-| tests/ | pytest; tests/cases holds inputs that the project writes |
-| doc/ | design review, run counts, block descriptions |
+| tests/ | pytest; tests/cases holds inputs that the project writes (planted layout cases, sweep fixtures) |
+| doc/ | design review, run counts, block descriptions, hand analysis |
