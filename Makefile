@@ -25,9 +25,11 @@ $(PRIMITIVES)/%.mag: $(PRIMITIVES)/%.tcl
 	@grep -q "Generating output for cell $*" $(PRIMITIVES)/$*.magic.log || { cat $(PRIMITIVES)/$*.magic.log; exit 1; }
 	@test -s $@
 
-benches: build/benches/primitives/dtmos_p.sp
+BENCHES := $(addprefix build/benches/primitives/,dtmos_p.sp dtmos_n.sp mirror.sp mirror_mc.sp mim.sp pair_mc.sp)
 
-build/benches/primitives/dtmos_p.sp: $(CATALOGUE) $(SOURCES)
+benches: $(BENCHES)
+
+$(BENCHES) &: $(CATALOGUE) $(SOURCES)
 	$(PYTHON) -m northresh_cells benches $(CATALOGUE) build/benches/primitives
 
 symbols: build/xschem/.done

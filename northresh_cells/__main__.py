@@ -4,6 +4,9 @@ from pathlib import Path
 
 from . import benches, catalogue
 from .primitives import build
+from .primitives.mim import mim_bench
+from .primitives.mirror import mirror_bench, mirror_mc_bench
+from .primitives.pair import pair_mc
 
 
 def main(argv=None):
@@ -16,7 +19,7 @@ def main(argv=None):
     writing.add_argument("cell")
     writing.add_argument("folder")
     writing.add_argument("--kit", default="sky130")
-    decks = commands.add_parser("benches", help="write the current-gain testbenches")
+    decks = commands.add_parser("benches", help="write the catalogue's testbenches")
     decks.add_argument("config")
     decks.add_argument("folder")
     symbols = commands.add_parser("symbols", help="write the catalogue's xschem symbols")
@@ -42,6 +45,10 @@ def main(argv=None):
             folder.mkdir(parents=True, exist_ok=True)
             for flavour in ("p", "n"):
                 (folder / f"dtmos_{flavour}.sp").write_text(benches.current_gain(names, flavour))
+            (folder / "mirror.sp").write_text(mirror_bench(names))
+            (folder / "mirror_mc.sp").write_text(mirror_mc_bench(names))
+            (folder / "mim.sp").write_text(mim_bench(names))
+            (folder / "pair_mc.sp").write_text(pair_mc(names))
         elif arguments.command == "symbols":
             from .xschem import write_symbols
             write_symbols(catalogue.cells(arguments.config), Path(arguments.folder))

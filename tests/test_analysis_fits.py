@@ -1,5 +1,4 @@
 import copy
-import math
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 
@@ -330,9 +329,9 @@ def test_gm_against_simulation(model, simulated, corner, flavour):
     assert predicted == pytest.approx(measured, rel=TOLERANCE)
 
 
-# the linear Early factor, fitted over VDS = 0.15 to 0.5 V, misses the steeper pfet slope at 0.2 V
+# the barrier-lowering term, fitted over VDS = 0.15 to 0.5 V, misses the steeper pfet slope at 0.2 V
 GDS_POINTS = [pytest.param("tt_cold", "p", marks=pytest.mark.xfail(
-    strict=True, reason="pfet gds at VDS = 0.2 V is 28 percent under the simulation"))] + POINTS[1:]
+    strict=True, reason="pfet gds at VDS = 0.2 V is 31 percent under the simulation"))] + POINTS[1:]
 
 
 @pytest.mark.parametrize("corner, flavour", GDS_POINTS)

@@ -33,7 +33,8 @@ PM_OPTIMISM_DEG = 16
 GAIN_OPTIMISM_DB = 8
 
 # fixed choices
-BIAS_LENGTH, BIAS_FINGER = 4.0, 5.0
+# two fingers each, because a 1:1:1 mirror of single fingers has no common centroid
+BIAS_LENGTH, BIAS_FINGER, BIAS_FINGERS = 4.0, 5.0, 2
 PAIR_LENGTH, PAIR_FINGER = 0.35, 5.0
 MIRROR_LENGTH, MIRROR_FINGER = 0.25, 10.0
 FOLD_LENGTH, FOLD_FINGER = 2.0, 5.0
@@ -72,8 +73,8 @@ def devices(pair, mirror, ratio, fold, output_fingers, sink_ratio, variant="prod
     """The fourteen devices (twelve in the inverter variant) with their nets."""
     p, n = "p", "n"
     rows = [
-        Device("M12", "bias diode", p, BIAS_FINGER, BIAS_FINGER, BIAS_LENGTH, "ibias", "ibias", "vdd", "ibias"),
-        Device("M1", "tail", p, BIAS_FINGER, BIAS_FINGER, BIAS_LENGTH, "tail", "ibias", "vdd", "ibias"),
+        Device("M12", "bias diode", p, BIAS_FINGERS * BIAS_FINGER, BIAS_FINGER, BIAS_LENGTH, "ibias", "ibias", "vdd", "ibias"),
+        Device("M1", "tail", p, BIAS_FINGERS * BIAS_FINGER, BIAS_FINGER, BIAS_LENGTH, "tail", "ibias", "vdd", "ibias"),
         Device("M4", "input", p, pair, PAIR_FINGER, PAIR_LENGTH, "d4", "inp", "tail", "inp"),
         Device("M5", "input", p, pair, PAIR_FINGER, PAIR_LENGTH, "d5", "inn", "tail", "inn"),
         Device("M6", "mirror diode", n, mirror, MIRROR_FINGER, MIRROR_LENGTH, "d4", "d4", "vss", "vss"),
@@ -87,7 +88,7 @@ def devices(pair, mirror, ratio, fold, output_fingers, sink_ratio, variant="prod
     sink = SINK_DIODE_FINGERS * SINK_FINGER
     if variant == "product":
         rows += [
-            Device("M13", "bias leg", p, BIAS_FINGER, BIAS_FINGER, BIAS_LENGTH, "b14", "ibias", "vdd", "ibias"),
+            Device("M13", "bias leg", p, BIAS_FINGERS * BIAS_FINGER, BIAS_FINGER, BIAS_LENGTH, "b14", "ibias", "vdd", "ibias"),
             Device("M14", "sink diode", n, sink, SINK_FINGER, SINK_LENGTH, "b14", "b14", "vss", "vss"),
             Device("M11", "output sink", n, sink * sink_ratio, SINK_FINGER, SINK_LENGTH, "out", "b14", "vss", "vss"),
         ]

@@ -1,17 +1,28 @@
+import importlib
+
 from .cell import Cell
 from .dtmos import dtmos_nfet, dtmos_pfet
 from .guard_ring import guard_ring
 
+# generator name: (module, function), imported when a cell of that generator is built
 GENERATORS = {
-    "dtmos_pfet": dtmos_pfet,
-    "dtmos_nfet": dtmos_nfet,
-    "guard_ring": guard_ring,
+    "dtmos_pfet": ("dtmos", "dtmos_pfet"),
+    "dtmos_nfet": ("dtmos", "dtmos_nfet"),
+    "guard_ring": ("guard_ring", "guard_ring"),
+    "diff_pair": ("pair", "diff_pair"),
+    "current_mirror": ("mirror", "current_mirror"),
+    "mim_array": ("mim", "mim_array"),
 }
+
+
+def generator(name):
+    module, function = GENERATORS[name]
+    return getattr(importlib.import_module(f"{__name__}.{module}"), function)
 
 
 def build(name, kit="sky130"):
     """The cell whose name carries its generator and sizes."""
-    for generator, function in GENERATORS.items():
-        if name.startswith(generator + "_"):
-            return function.from_name(name, kit=kit)
+    for prefix in GENERATORS:
+        if name.startswith(prefix + "_"):
+            return generator(prefix).from_name(name, kit=kit)
     raise ValueError(f"no generator makes '{name}'; the generators are {', '.join(GENERATORS)}")

@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from ..layout import Layout
 
@@ -10,6 +10,9 @@ class Cell:
     layout: Layout
     spice: str
     generator: str
+    # centroid (x, y) in um of each device's fingers or units, and the devices whose centroids must coincide
+    centroids: dict = field(default_factory=dict)
+    matched: list = field(default_factory=list)
 
     def tcl(self):
         return self.layout.tcl(self.generator)

@@ -9,6 +9,9 @@ northresh_cells is a Python library of SKY130 layout primitives for circuits tha
 | dtmos_pfet | pfet_01v8_lvt fingers in an own n-well, an n-tap ring strapped to the gates, a substrate tap ring | D G S VSS |
 | dtmos_nfet | nfet_01v8_lvt fingers in a p-well over deep n-well, a p-tap ring strapped to the gates, an n-tap ring on the deep n-well, a substrate tap ring | D G S VDD VSS |
 | guard_ring | closed p-tap ring around a box | RING |
+| diff_pair | two DTMOS pfet_01v8_lvt devices in an ABBA row, one n-well a group with both rings, end dummies | DA DB GA GB S VSS |
+| current_mirror | 1:r mirror with o outputs, interdigitated about the reference, end dummies, plain nfet or DTMOS pfet | REF OUT1 ... S VSS |
+| mim_array | cap_mim_m3_1 units with a ring of dummy units, top plates on metal4 | TOP BOT |
 
 The layout check `python3 -m northresh_cells.checks.dtmos CELL.gds CELL.spice` fails any DTMOS device whose strapped inner tap ring or outer rings are missing, open or short of contacts on a side (doc/primitives.md). `make check-dtmos` runs it on every DTMOS catalogue cell.
 

@@ -1,4 +1,8 @@
-# DTMOS primitives
+# Primitives
+
+The generators draw single DTMOS devices, differential pairs, current mirrors, guard rings and MIM arrays, each as a Magic script, an xschem symbol and a SPICE subcircuit whose name carries its sizes.
+
+## DTMOS devices
 
 A DTMOS device has its body tied to its gate, so the source-body junction is forward biased by the gate-source voltage and the threshold falls as the gate moves. The generators `dtmos_pfet` and `dtmos_nfet` draw such devices as pfet_01v8_lvt and nfet_01v8_lvt fingers with two rings around each well.
 
@@ -28,17 +32,63 @@ Each ring side must carry tap contacts over at least half the length of the ring
 
 Schematic devices are found in the layout by type, W and L within 1 percent, taking channels from the lower left. A plain device of the same type and size placed before a DTMOS device can therefore be judged in its place, which tests/test_dtmos_check.py keeps as a listed miss. The check prints one line a device and a count, and exits 1 on a miss and 2 on input that it cannot read (a missing file, a cell not in the GDS, a schematic line that it cannot parse, a schematic without DTMOS devices, or none of them found in the layout). `make check-dtmos` runs it on every DTMOS catalogue cell, and CI fails on a miss.
 
+## Differential pair
+
+`diff_pair` draws two DTMOS pfet_01v8_lvt devices in an ABBA row. Device A is split into two halves at the ends of the row and device B sits in the middle, so the centroids coincide. The gates, and so the bodies, of the two devices differ, so every group sits in an n-well of its own with the two rings of dtmos_pfet: an inner n-tap ring strapped to the group's gate bar at both ends and a substrate ring on VSS 0.5 um outside the well. Neighbouring substrate rings keep the tap spacing (0.27 um) and are joined on metal1. S is one metal1 bus over the three wells, and the drains and gates of the two A halves are joined on metal2. Every well has a dummy finger at each end of its row on a diffusion island of its own, with its source and drain tied to the gate bar, so all four terminals are on the well's net and LVS drops it as shorted.
+
+| port | net |
+|---|---|
+| DA, DB | drains of A and B |
+| GA, GB | gates and bodies of A and B |
+| S | common source |
+| VSS | substrate rings |
+
+Magic books the diffusion of a gate net's dummies unevenly (one dummy takes the net's whole dummy source area and every dummy its own drain again), so its extracted junction totals on GA and GB are 1.5 times the drawn ones. The dummies carry no current. tests/test_pair.py keeps these four comparisons as listed misses.
+
+## Current mirrors
+
+`current_mirror` draws a ratioed mirror as one row of equal fingers. `current_mirror_n_w4_l2_f2_r2_o1` has a reference REF of 4 um in 2 fingers of L = 2 um and one output OUT1 of twice the reference, and `o2` would add a second output OUT2 of the same ratio. Flavour `n` draws nfet_01v8_lvt fingers in the substrate inside a substrate ring on VSS, and flavour `dp` draws DTMOS pfet_01v8_lvt fingers in one n-well with the rings of dtmos_pfet, every gate and body on REF. The right half of the row mirrors the left, so every output's centroid lies on the reference's. Diffusion is broken by 0.3 um where neighbours cannot share a region, and the break is repeated at the mirrored place. At most one device may have an odd finger count, and other sizes are refused, because they have no common-centroid row. A dummy stands at each end, on S with its body on VSS in `n` and wholly on REF in `dp`.
+
+| port | net |
+|---|---|
+| REF | reference drain and every gate, metal1 |
+| OUT1 ... OUTo | output drains, a metal2 bus each |
+| S | sources, metal1 bus |
+| VSS | substrate ring, metal1 |
+
+## MIM arrays
+
+`mim_array` places cap_mim_m3_1 units in rows and columns, 1.2 um apart, over one metal3 sheet that is the bottom plate BOT. The top plates of the active units are contacted by a 1.0 um strip down their middle and joined on metal4. Full contacts under a metal4 sheet would make Magic count the metal4 over every plate as overlap onto metal3 (182 fF against 53 fF on the 4 x 4 array). Units are 2 to 30 um on a side, the limits of the PDK's own Magic device generator.
+
+Every array is surrounded by one ring of dummy units of the active unit's size, so that the edge units see the same surroundings as the inner ones. The top plate of each dummy is taken through via3 onto the metal3 bottom plate just outside the unit, so both plates of a dummy are on BOT. The subcircuit lists every dummy as a PDK device with both terminals on BOT (XCD1, XCD2 and so on), so the layout and the schematic hold the same shorted devices, which LVS drops on both sides. A dummy whose tie is missing leaves a floating top plate, which LVS reports as an unmatched net. A dummy on TOP would add to the array's capacitance.
+
+## Common centroid
+
+Every pair and mirror generator returns the centroid of each device's fingers, taken from the gate boxes that it paints, and the groups of devices whose centroids must coincide. `python3 -m northresh_cells.checks.centroid CELL ...` fails a cell whose matched centroids lie more than 5 nm apart. tests/test_centroid.py runs it on every catalogue pair and mirror and on copies of the generators patched to draw one finger off-centre (tests/cases/centroid), which it must fail.
+
 ## Catalogue
 
-| cell | W/L (um) | fingers | area (um2) |
-|---|---|---|---|
-| dtmos_pfet_w4_l2_f2 | 4/2 | 2 | 71.2 |
-| dtmos_pfet_w20_l1_f4 | 20/1 | 4 | 111.1 |
-| dtmos_nfet_w4_l2_f2 | 4/2 | 2 | 155.1 |
-| dtmos_nfet_w20_l1_f4 | 20/1 | 4 | 211.4 |
-| guard_ring_p_w5_h5 | 5 x 5 box | | 34.0 |
+The areas are signoff's CELL.area_um2 figures from `signoff run signoff/primitives.toml`, which passes DRC, LVS with device sizes and extraction for every cell but the lone guard ring (see signoff/pending).
 
-The deep n-well and its ring make up most of an nfet cell's area. A lone guard ring has no device, so signoff's LVS refuses it and a Magic extraction in tests/test_guard_ring.py stands in (see signoff/pending).
+| cell | size | use | area (um2) |
+|---|---|---|---|
+| dtmos_pfet_w4_l2_f2 | 4/2 um, 2 fingers | | 71.2 |
+| dtmos_pfet_w20_l1_f4 | 20/1 um, 4 fingers | | 111.1 |
+| dtmos_nfet_w4_l2_f2 | 4/2 um, 2 fingers | | 155.1 |
+| dtmos_nfet_w20_l1_f4 | 20/1 um, 4 fingers | | 211.4 |
+| guard_ring_p_w5_h5 | 5 x 5 um box | | 34.0 |
+| diff_pair_dp_w8_l1_f4 | 2 x 8/1 um, 4 fingers each | | 299.5 |
+| diff_pair_dp_w60_l0p35_f12 | 2 x 60/0.35 um, 12 fingers each | op-amp M4, M5 | 474.4 |
+| current_mirror_n_w4_l2_f2_r2_o1 | 1:2, 4/2 um reference | mirror_ratio row | 128.0 |
+| current_mirror_n_w5_l1_f1_r4_o1 | 1:4, 5/1 um reference | | 128.7 |
+| current_mirror_n_w200_l0p25_f20_r1_o1 | 1:1, 200/0.25 um | op-amp M6, M7 and M9, M8 | 490.0 |
+| current_mirror_n_w20_l1_f2_r40_o1 | 1:40, 20/1 um reference | op-amp M14, M11 | 1805.7 |
+| current_mirror_dp_w10_l8_f2_r1_o1 | 1:1 DTMOS, 10/8 um | op-amp M2, M3 | 587.3 |
+| current_mirror_dp_w10_l4_f2_r1_o2 | 1:1:1 DTMOS, 10/4 um | op-amp M12, M1, M13 | 475.1 |
+| mim_array_w10_l10_r4_c4 | 4 x 4 units of 10 x 10 um | 3.3 pF | 4651.2 |
+| mim_array_w9p2_l9p2_r2_c3 | 2 x 3 units of 9.2 x 9.2 um | op-amp Miller capacitor, 1.05 pF | 2257.8 |
+
+The deep n-well and its ring make up most of an nfet DTMOS cell's area, and the dummy ring most of a small MIM array's. A lone guard ring has no device, so signoff's LVS refuses it and a Magic extraction in tests/test_guard_ring.py stands in (see signoff/pending).
 
 ## Current gain
 
@@ -52,3 +102,16 @@ The benches dtmos_p and dtmos_n set |VGS| = 0.2 V and |VDS| = 0.25 V on each cat
 | dtmos_nfet_w20_l1_f4 | 4.56 | 3.18 | 4.70 | 3.28 | 4.40 | 3.07 |
 
 The gain falls with temperature, because the same threshold shift is worth fewer thermal voltages when hot.
+
+## Mirror, MIM and mismatch benches
+
+The benches are typed out from the catalogue by `python3 -m northresh_cells benches`. The figures below come from `signoff run signoff/primitives.toml` (build/signoff/primitives/spec/table.md).
+
+| bench | what it does | figure | worst or spread | limit |
+|---|---|---|---|---|
+| mirror | 20 nA into REF of the 1:2 nfet mirror, OUT1 held at the reference's drain voltage by an ideal follower | ratio_error_pct, magnitude | 3.8e-9 % (tt_cold) | at most 1 % |
+| mim | each catalogue array against its active unit count times one PDK unit of the same size in the same deck | cap_error_pct, magnitude | 1.54 to 2.69 % (worst ff_cold) | at most 10 % |
+| mirror_mc | the mirror bench under mismatch, 30 samples at tt_cold | ratio_error_pct, signed | -23.3 to +27.4 % (3 sigma about the mean) | stretch |
+| pair_mc | the 8/1 um DTMOS pair from a 20 nA tail into two equal ideal current sinks, the gates moved apart about analog ground by a gain of 1000 on the drain difference until the currents balance | vos_mv, V(GB) - V(GA), signed | -8.08 to +7.81 mV (3 sigma about the mean) | stretch |
+
+Identical fingers at matched drain voltages mirror exactly, so the systematic error is at the solver's resolution. The mismatch spread of the 1:2 mirror is large because its reference has 8 um2 of gate at 20 nA in weak inversion. The MIM bench on the schematic matches the plate area times 2 fF/um2 plus the perimeter times 0.15 fF/um from the PDK's model file within 0.1 percent (tests/test_mim.py). One unit miscounted moves a 16-unit array by 6.7 percent, inside the 10 percent row, so the row catches a miscount of one unit only in arrays of 10 units or fewer (a listed miss of tests/test_mim.py).
