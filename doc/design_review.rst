@@ -42,7 +42,7 @@ Findings
      - The PDK moves a 10 um cap_mim_m3_1 unit by +13.6 and -12.6 percent between its high and low settings. Against a nominal unit value a perfect array misses the 10 percent row at four corners.
      - medium
      - The bench compares the array with its unit count times one PDK unit placed in the same deck at the same corner.
-     - The mim bench compares each catalogue array with its unit count times one PDK unit in the same deck at every corner and reads 1.54 to 2.69 percent (`signoff run signoff/primitives.toml`). tests/test_mim.py holds ideal stand-in arrays at 10.5 and 9.5 percent on both sides of the row, and the bench against plate area and perimeter from the model file.
+     - The mim bench compares each catalogue array with its unit count times one PDK unit in the same deck at every corner and reads 1.54 to 2.69 percent (``signoff run signoff/primitives.toml``). tests/test_mim.py holds ideal stand-in arrays at 10.5 and 9.5 percent on both sides of the row, and the bench against plate area and perimeter from the model file.
    * - R6
      - The PDK's transistor subcircuits default as, ad, ps and pd to zero. A pfet_01v8_lvt at 0.5 V of forward bias then passed 58 nA at 0 C and 2.4 nA at 70 C for any width. With the areas of a 400 um device it passed 6.0 nA and 1.19 uA.
      - medium
