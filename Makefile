@@ -8,11 +8,11 @@ SOURCES := $(wildcard northresh_cells/*.py northresh_cells/primitives/*.py)
 
 CONFIGS := primitives opamp comparator multiplier memristor
 
-.PHONY: all primitives benches symbols analysis check-dtmos signoff test clean FORCE
+.PHONY: all primitives benches symbols analysis opamp check-dtmos signoff test clean FORCE
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: primitives benches symbols analysis
+all: primitives benches symbols analysis opamp
 
 primitives: $(CELLS:%=$(PRIMITIVES)/%.mag)
 
@@ -53,6 +53,24 @@ build/analysis/fixtures/.done: $(ANALYSIS) $(SOURCES)
 build/analysis/sizing.toml: $(ANALYSIS) $(FIXTURES)
 	@mkdir -p $(@D)
 	$(PYTHON) -m northresh_cells.analysis size --sizing $@ > build/analysis/sizing.txt
+
+# the op-amp's schematic typed out again beside the committed one, and its netlist from xschem with the
+# primitives' subcircuits after it; xschem can exit without a netlist where HOME has no .xschem folder
+opamp: build/opamp/ulv_opamp.sch build/opamp/ulv_opamp.spice
+
+build/opamp/ulv_opamp.sch: cells/ulv_opamp/schematic.py cells/ulv_opamp/sizing.toml $(CATALOGUE) $(SOURCES)
+	@mkdir -p $(@D)
+	$(PYTHON) cells/ulv_opamp/schematic.py $@
+
+build/opamp/ulv_opamp.spice: cells/ulv_opamp/ulv_opamp.sch symbols primitives
+	@mkdir -p build/opamp/home/.xschem build/opamp/xschem
+	HOME=$(abspath build/opamp/home) xschem -n -s -q -x --tcl "set top_is_subckt 1; set undo_type memory; \
+		append XSCHEM_LIBRARY_PATH :$(abspath northresh_cells/xschem)" -o build/opamp/xschem $< < /dev/null
+	@grep -q "^\.subckt ulv_opamp INP INN OUT IBIAS VDD VSS" build/opamp/xschem/ulv_opamp.spice || \
+		{ echo "xschem wrote no ulv_opamp subcircuit"; exit 1; }
+	{ grep -v "^\.end$$" build/opamp/xschem/ulv_opamp.spice; \
+	  for cell in $$(awk '/^X/ {print $$NF}' build/opamp/xschem/ulv_opamp.spice | sort -u); do \
+		cat $(PRIMITIVES)/$$cell.spice || exit 1; done; } > $@
 
 # every DTMOS catalogue cell, each verdict printed before the status is judged
 check-dtmos: primitives

@@ -22,12 +22,12 @@ Findings
      - M11 driven from the M8/M9 mirror gate is a second signal path of opposite sign. With a 20 nA tail, Cc of 2 pF and 10 pF load the phase margin was 14 to 46 degrees, against 41 to 81 degrees with a quiet bias node. With the input overdriven the output rests 130 to 498 mV from VSS, and at ff and 70 C a buffer that starts at VDD stays there. On the M6/M7 gate the 1.4 pF of M11 puts a pole near 30 kHz.
      - high
      - M11 mirrors its own NMOS diode M14, fed by a DTMOS leg M13 on the gate of M12, so its current is a fixed multiple of IBIAS and carries no signal.
-     - The hand analysis keeps the fix. With the paper's inverter output stage on the sized first stage the output current spreads from 7 to 97 nA at ss_cold to 1.1 to 12.8 uA at ff_hot, no width holds 50 degrees at ss_cold, and from 8 fingers of M11 up the supply current at ff_hot exceeds 2 uA; with M13 and M14 the output current stays at 756 to 849 nA (doc/analysis.md, tests/test_analysis_sizing.py). Open: op-amp schematic and loop bench (loop at six corners, swing with 0.25 V of overdrive, buffer started from OUT at VDD at ff and 70 C).
+     - The hand analysis keeps the fix. With the paper's inverter output stage on the sized first stage the output current spreads from 6 to 86 nA at ss_cold to 1.0 to 11.3 uA at ff_hot, no width holds 50 degrees at ss_cold, and from 8 fingers of M11 up the supply current at ff_hot exceeds 2 uA; with M13 and M14 the output current stays at 756 to 848 nA (doc/analysis.md, tests/test_analysis_sizing.py). ngspice on the schematic gives 6 to 22 degrees at ss_cold and 1.4 to 5.1 uA at ff_hot for 4 to 64 fingers (doc/opamp.md). On the schematic the loop bench meets its rows at six corners, the swing bench with 0.25 V of overdrive keeps both margins under 5 mV, and the startup bench (row startup_settle) settles the buffer released from VDD at ff_hot to 0.02 mV of its input (doc/opamp.md). Open: the same on the extracted layout.
    * - R2
      - With the inputs at analog ground the tail and the pair share 0.25 V. At ss and 0 C the tail kept 33 to 82 mV and 10 to 15 nA of a 20 nA bias, and 4 to 11 nA at +50 mV common mode. The unity-gain frequency then lands at 15 to 23 kHz against the 20 kHz row.
      - high
      - The sizing script predicts the tail current from the real tail voltage and the junction currents at ss and 0 C. Tail and diode are long, the pair runs at a source-gate voltage of at most 0.15 V there, the budget is 35 kHz at tt, and dummies in a DTMOS well sit on the well net.
-     - The sizing script predicts the tail current at ss_cold from the bias diode, the tail's real voltage and the junction current of its well (18.9 nA of 20 nA with 11.4 pA of junction current), and sizes the pair for 0.15 V of source-gate voltage there. tests/test_analysis_sizing.py holds the predicted tail current within 15 percent of ngspice at ss_cold. Found on the way: the pair's source-gate voltage falls by about 0.3 V from ss_cold to ff_hot, so at ff_hot the pair keeps only 12 to 40 mV of source-drain voltage and the 3 V_t rule at 0.45 V is not met (doc/analysis.md). Open: loop bench at +50 mV and -50 mV common mode.
+     - The sizing script predicts the tail current at ss_cold from the bias diode, the tail's real voltage and the junction current of its well (18.9 nA of 20 nA with 11.4 pA of junction current), and sizes the pair for 0.15 V of source-gate voltage there. tests/test_analysis_sizing.py holds the predicted tail current within 15 percent of ngspice at ss_cold. Found on the way: the pair's source-gate voltage falls by about 0.3 V from ss_cold to ff_hot, so at ff_hot the pair keeps only 12 to 40 mV of source-drain voltage and the 3 V_t rule at 0.45 V is not met (doc/analysis.md). The rows ugf_cm50 and phase_margin_cm50 hold the loop bench at +50 mV and -50 mV common mode at ss_cold, 25.7 kHz and 57.4 degrees at worst on the schematic (doc/opamp.md). Open: the extracted layout.
    * - R3
      - The layout check asked for one closed ring that encloses the well and connects to the gate, but a DTMOS PMOS has an inner n-tap ring on the gate and an outer substrate ring on VSS. Coded literally it fails every correct cell. Coded for the strapped ring only, a cell with the VSS ring around the well of M10 removed passes LVS, DRC, every row and the check.
      - medium
@@ -42,17 +42,17 @@ Findings
      - The PDK moves a 10 um cap_mim_m3_1 unit by +13.6 and -12.6 percent between its high and low settings. Against a nominal unit value a perfect array misses the 10 percent row at four corners.
      - medium
      - The bench compares the array with its unit count times one PDK unit placed in the same deck at the same corner.
-     - The mim bench compares each catalogue array with its unit count times one PDK unit in the same deck at every corner and reads 1.54 to 2.69 percent (``signoff run signoff/primitives.toml``). tests/test_mim.py holds ideal stand-in arrays at 10.5 and 9.5 percent on both sides of the row, and the bench against plate area and perimeter from the model file.
+     - The mim bench compares each catalogue array with its unit count times one PDK unit in the same deck at every corner and reads 1.54 to 2.63 percent (``signoff run signoff/primitives.toml``). tests/test_mim.py holds ideal stand-in arrays at 10.5 and 9.5 percent on both sides of the row, and the bench against plate area and perimeter from the model file.
    * - R6
      - The PDK's transistor subcircuits default as, ad, ps and pd to zero. A pfet_01v8_lvt at 0.5 V of forward bias then passed 58 nA at 0 C and 2.4 nA at 70 C for any width. With the areas of a 400 um device it passed 6.0 nA and 1.19 uA.
      - medium
      - Generators and analysis decks write as, ad, ps and pd from the drawn diffusion. The junction check runs at ff and 70 C, where M10 can see the full 0.5 V.
-     - The DTMOS generators and every analysis deck write as, ad, ps and pd from the drawn diffusion, and tests/test_junctions.py holds the subcircuits within 1 percent of the netlist that signoff extracts. The junction check names M10 (0.5 V of forward bias in use) and ss_hot as the worst case: 84 nA of body current at 70 C against 54 uA of drain current at 0.5 V (doc/analysis.md). Found on the way: the 1.19 uA of this finding holds for a single 400 um stripe, while 80 fingers of 5 um pass 0.21 uA, and the body current is the same at tt, ss and ff within 1 percent.
+     - The DTMOS generators and every analysis deck write as, ad, ps and pd from the drawn diffusion, and tests/test_junctions.py holds the subcircuits within 1 percent of the netlist that signoff extracts. The junction check names M10 (0.5 V of forward bias in use) and ss_hot as the worst case: 85 nA of body current at 70 C against 42 uA of drain current at 0.5 V (doc/analysis.md). Found on the way: the 1.19 uA of this finding holds for a single 400 um stripe, while 80 fingers of 5 um pass 0.21 uA, and the body current is the same at tt, ss and ff within 1 percent.
    * - R7
      - In the buffer Vout minus Vin is +Vos, while open loop the output crosses where V(INP) minus V(INN) is -Vos. A sample of +3 mV reads -3 mV on a sweep of INP and the comparison fails by 6 mV. Taking absolute values would hide a swapped sense.
      - low
      - The sweep reports V(INN) minus V(INP), and the test compares signed values.
-     - open: offset cross-check bench (test with a planted sign swap)
+     - The offset_sweep bench reports V(INN) - V(INP) where OUT crosses analog ground, and tests/test_offset_crosscheck.py compares it signed with the offset bench on the first three seeds; a copy of the sweep patched to swap the sign fails the comparison.
    * - R8
      - Each ngspice process spends about 3.2 s loading the PDK library. The locked rows call for about 600 runs (op-amp 210, comparator 216, primitives 144), which is 33 minutes one at a time before DRC, LVS, extraction, fault copies and pytest, against 60 minutes for CI.
      - medium

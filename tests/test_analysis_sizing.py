@@ -1,5 +1,4 @@
 import math
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 
@@ -7,20 +6,13 @@ import pytest
 
 from conftest import ROOT
 from northresh_cells.analysis import capacitance, fits, junction, opamp, sizing, spice
-from northresh_cells.analysis.opamp import Design, Device
 
 SIZING = ROOT / "cells" / "ulv_opamp" / "sizing.toml"
 CHECKED = ("tt_cold", "ss_cold")
 
 
 def committed_design():
-    data = tomllib.loads(SIZING.read_text())
-    parts = []
-    for row in data["device"]:
-        drain, gate, source, body = row["nets"].split()
-        parts.append(Device(row["name"], row["role"], row["flavour"], row["w"], row["finger"], row["length"],
-                            drain, gate, source, body))
-    return Design(tuple(parts), data["ibias_na"] * 1e-9, data["cc_pf"] * 1e-12)
+    return sizing.load_design(SIZING)
 
 
 @pytest.fixture(scope="module")
@@ -77,7 +69,7 @@ def test_supply_current_against_simulation(predicted, simulated):
 
 # The model's drain term under-predicts the output conductance of the short devices (see the gds
 # miss in test_analysis_fits.py), so the predicted gain runs high.
-@pytest.mark.xfail(strict=True, reason="listed miss: predicted DC gain 63.0 dB against 58.1 dB simulated at "
+@pytest.mark.xfail(strict=True, reason="listed miss: predicted DC gain 62.9 dB against 58.0 dB simulated at "
                    "tt_cold, beyond 3.5 dB (a factor of 1.5)")
 def test_dc_gain_against_simulation(predicted, simulated):
     assert predicted["tt_cold"].dc_gain_db == pytest.approx(simulated["tt_cold"]["dc_gain_db"], abs=3.5)

@@ -14,7 +14,7 @@ from northresh_cells.primitives.mim import GREATEST_UNIT, LEAST_UNIT, MODEL, mim
 
 CASES = ROOT / "tests" / "cases" / "mim"
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech"
-CELLS = ["mim_array_w10_l10_r4_c4", "mim_array_w9p2_l9p2_r2_c3"]
+CELLS = ["mim_array_w10_l10_r4_c4", "mim_array_w9p4_l9p4_r2_c3"]
 TT = spice.BY_NAME["tt_cold"]
 PARAMETER = re.compile(r"^\.param (sw_cap_mim_ca|sw_cap_mim_dw)\s*=\s*"
                        r"\{\s*([-0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*([-0-9.eE]+)\s*\}", re.MULTILINE)
@@ -126,12 +126,12 @@ def test_name_round_trips():
 # views
 
 def test_subcircuit_lists_every_unit_top_plate_first():
-    cell = build("mim_array_w9p2_l9p2_r2_c3")
+    cell = build("mim_array_w9p4_l9p4_r2_c3")
     lines = cell.spice.splitlines()
-    assert lines[1] == ".subckt mim_array_w9p2_l9p2_r2_c3 TOP BOT"
+    assert lines[1] == ".subckt mim_array_w9p4_l9p4_r2_c3 TOP BOT"
     devices = [line for line in lines if line.startswith("X")]
     assert len(devices) == 4 * 5
-    assert all(line.startswith("XC") and line.endswith(f" {MODEL} w=9.2 l=9.2") for line in devices)
+    assert all(line.startswith("XC") and line.endswith(f" {MODEL} w=9.4 l=9.4") for line in devices)
     assert sum(line.split()[1:3] == ["TOP", "BOT"] for line in devices) == 6
     assert sum(line.split()[1:3] == ["BOT", "BOT"] for line in devices) == 14
     assert "m=" not in cell.spice
@@ -226,7 +226,7 @@ def planted_run(tmp_path_factory):
 
 
 def test_bench_counting_one_unit_short_fails_the_row_on_six_units(planted_run):
-    assert planted_run["mim_array_w9p2_l9p2_r2_c3"] > 10
+    assert planted_run["mim_array_w9p4_l9p4_r2_c3"] > 10
 
 
 @pytest.mark.xfail(strict=True, reason="one unit short of 16 reads 6.7 percent, inside the 10 percent row; "

@@ -2,6 +2,7 @@
 
 import itertools
 import math
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -183,6 +184,24 @@ def well_junctions(design, corner, folder):
     return current
 
 
+def balanced_output(model, pair, mirror, ratio, fold, fold_length, sink_ratio, span=8):
+    """M10 fingers near the tt_cold match that give the least systematic offset over the six corners.
+
+    The match holds at one corner only, and at ff_hot the pair works in triode, where a few mV between
+    the drains of M7 and M8 is already a millivolt of offset."""
+    start = matched_output(model, pair, mirror, ratio, fold, fold_length, sink_ratio)
+    best = None
+    for fingers in range(max(1, start - span), min(OUTPUT_LIMIT, start + span) + 1):
+        design = Design(devices(pair, mirror, ratio, fold, fingers, sink_ratio, fold_length=fold_length), IBIAS, 1e-12)
+        worst = 0.0
+        for corner in spice.CORNERS:
+            voltages = Circuit(model, corner.name, design).operating_point()
+            worst = max(worst, abs(voltages["out"] - voltages["inp"]))
+        if best is None or worst < best[0]:
+            best = (worst, fingers)
+    return best[1]
+
+
 def tail_current(model, corner, pair, folder=Path("build/analysis/tail")):
     """Tail current from the bias diode, the tail's real source-drain voltage and the junctions of its well."""
     design = Design(devices(pair, MIRROR_WIDTHS[0], 1.0, FOLD_FINGER, 8, SINK_RATIOS[0]), IBIAS, 1e-12)
@@ -215,7 +234,7 @@ def size(model, capacitances, report=print):
         label = (f"pair {pair:g} um, fold {fold:g}/{fold_length:g} um, mirror {mirror:g} um x{ratio:g}, "
                  f"sink x{sink_ratio}")
         try:
-            output_fingers = matched_output(model, pair, mirror, ratio, fold, fold_length, sink_ratio)
+            output_fingers = balanced_output(model, pair, mirror, ratio, fold, fold_length, sink_ratio)
             parts = devices(pair, mirror, ratio, fold, output_fingers, sink_ratio, fold_length=fold_length)
 
             # Miller capacitor from the tt budget, rounded to 0.05 pF
@@ -299,6 +318,17 @@ def write_sizing(design, results, path):
         lines.append("")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines))
+
+
+def load_design(path=SIZING):
+    """The design that write_sizing wrote to path."""
+    data = tomllib.loads(Path(path).read_text())
+    parts = []
+    for row in data["device"]:
+        drain, gate, source, body = row["nets"].split()
+        parts.append(Device(row["name"], row["role"], row["flavour"], row["w"], row["finger"], row["length"],
+                            drain, gate, source, body))
+    return Design(tuple(parts), data["ibias_na"] * 1e-9, data["cc_pf"] * 1e-12)
 
 
 def device_table(design):

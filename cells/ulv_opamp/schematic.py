@@ -1,0 +1,116 @@
+"""Types out the xschem schematic of ulv_opamp from its sizing table and the library's catalogue cells."""
+
+import sys
+import tomllib
+from pathlib import Path
+
+from northresh_cells import catalogue
+from northresh_cells.primitives import build
+from northresh_cells.xschem import HALF_WIDTH, PITCH, on_right
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+PORTS = [("INP", "ipin"), ("INN", "ipin"), ("OUT", "opin"), ("IBIAS", "iopin"), ("VDD", "iopin"), ("VSS", "iopin")]
+
+# cap_mim_m3_1 from the PDK's model file: 2 fF/um2 of plate and 0.15 fF/um of edge
+MIM_AREA = 2e-15
+MIM_EDGE = 0.15e-15
+
+
+def number(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".").replace(".", "p")
+
+
+def mirror_name(flavour, reference, output, outputs):
+    ratio = output["w"] / reference["w"]
+    return (f"current_mirror_{flavour}_w{number(reference['w'])}_l{number(reference['length'])}"
+            f"_f{reference['fingers']}_r{number(ratio)}_o{outputs}")
+
+
+def mim_capacitance(name):
+    cell = build(name)
+    total = 0.0
+    for line in cell.spice.splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("XC") or words[1:3] != ["TOP", "BOT"]:
+            continue
+        values = dict(word.split("=") for word in words if "=" in word)
+        w, l = float(values["w"]), float(values["l"])
+        total += w * l * MIM_AREA + 2 * (w + l) * MIM_EDGE
+    return total
+
+
+def miller_cell(names, farads, tolerance=0.02):
+    """The catalogue MIM array within 2 percent of the sized Miller capacitor, by the model file's constants."""
+    arrays = [name for name in names if name.startswith("mim_array_")]
+    near = [name for name in arrays if abs(mim_capacitance(name) - farads) <= tolerance * farads]
+    if not near:
+        # 2 x 3 square units of side w hold 6 (2 fF w^2 + 0.6 fF w), solved for w to 0.1 um
+        side = round((-0.6 + (0.36 + 8 * farads / 6e-15) ** 0.5) / 4, 1)
+        raise ValueError(f"no catalogue MIM array lies within 2 percent of {farads * 1e12:.3g} pF; "
+                         f"add mim_array_w{number(side)}_l{number(side)}_r2_c3")
+    return min(near, key=lambda name: abs(mim_capacitance(name) - farads))
+
+
+def instances(sizing, names):
+    """(instance, cell, {port: net}) of every primitive, from the sizing table's devices."""
+    devices = {row["name"]: row for row in sizing["device"]}
+    m12, m1, m13 = devices["M12"], devices["M1"], devices["M13"]
+    if not m12["w"] == m1["w"] == m13["w"]:
+        raise ValueError("the bias mirror's three devices differ in width")
+    rows = [
+        ("XBIAS", mirror_name("dp", m12, m1, 2), {"REF": "IBIAS", "OUT1": "tail", "OUT2": "b14", "S": "VDD"}),
+        ("XPAIR", f"diff_pair_dp_w{number(devices['M4']['w'])}_l{number(devices['M4']['length'])}"
+                  f"_f{devices['M4']['fingers']}",
+         {"DA": "d4", "DB": "d5", "GA": "INP", "GB": "INN", "S": "tail"}),
+        ("XLOADA", mirror_name("n", devices["M6"], devices["M7"], 1), {"REF": "d4", "OUT1": "d2", "S": "VSS"}),
+        ("XLOADB", mirror_name("n", devices["M9"], devices["M8"], 1), {"REF": "d5", "OUT1": "o1", "S": "VSS"}),
+        ("XFOLD", mirror_name("dp", devices["M2"], devices["M3"], 1), {"REF": "d2", "OUT1": "o1", "S": "VDD"}),
+        ("XOUT", f"dtmos_pfet_w{number(devices['M10']['w'])}_l{number(devices['M10']['length'])}"
+                 f"_f{devices['M10']['fingers']}", {"D": "OUT", "G": "o1", "S": "VDD"}),
+        ("XSINK", mirror_name("n", devices["M14"], devices["M11"], 1), {"REF": "b14", "OUT1": "OUT", "S": "VSS"}),
+        ("XMILLER", miller_cell(names, sizing["cc_pf"] * 1e-12), {"TOP": "o1", "BOT": "OUT"}),
+    ]
+    missing = [cell for _, cell, _ in rows if cell not in names]
+    if missing:
+        raise ValueError(f"the catalogue lacks {', '.join(missing)}")
+    return rows
+
+
+def schematic(sizing, names):
+    records = ["T {typed out by cells/ulv_opamp/schematic.py from cells/ulv_opamp/sizing.toml} -400 -80 0 0 0.3 0.3 {}"]
+
+    # ports, in the order of the subcircuit
+    for index, (port, kind) in enumerate(PORTS):
+        records.append(f"C {{{kind}.sym}} -400 {index * 40} 0 0 {{name=p{index + 1} lab={port}}}")
+
+    # primitives in a column, a label on every pin
+    for row, (instance, name, nets) in enumerate(instances(sizing, names)):
+        cell = build(name)
+        y = row * 200
+        records.append(f"C {{{name}.sym}} 0 {y} 0 0 {{name={instance}}}")
+        left = [port for port in cell.ports if not on_right(port)]
+        right = [port for port in cell.ports if on_right(port)]
+        for port in cell.ports:
+            net = nets.get(port, "VDD" if port == "VDD" else "VSS" if port == "VSS" else None)
+            if net is None:
+                raise ValueError(f"{instance}: no net for port {port} of {name}")
+            side = right if port in right else left
+            x = HALF_WIDTH if port in right else -HALF_WIDTH
+            records.append(f"C {{lab_pin.sym}} {x} {y + side.index(port) * PITCH} 0 {int(x > 0)} "
+                           f"{{name=l_{instance.lower()}_{port.lower()} lab={net}}}")
+    return HEADER + "\n".join(records) + "\n"
+
+
+def main(argv):
+    sizing = tomllib.loads((ROOT / "cells" / "ulv_opamp" / "sizing.toml").read_text())
+    names = catalogue.names(ROOT / "signoff" / "primitives.toml")
+    text = schematic(sizing, names)
+    output = Path(argv[1]) if len(argv) > 1 else HERE / "ulv_opamp.sch"
+    output.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

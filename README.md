@@ -41,8 +41,8 @@ On a fresh machine, from the checkout:
 | path | contents |
 |---|---|
 | northresh_cells/ | the package: layout writer, generators, catalogue, testbench writer, symbols, layout check, hand analysis |
-| cells/ | per block: the op-amp's sizing table |
+| cells/ | per block: the op-amp's sizing table, its schematic and the script that types it out, the inverter study |
 | benches/ | ngspice testbenches; the primitives' decks are typed out from the catalogue |
 | signoff/ | configurations, copies of the specification's limits, pending list |
 | tests/ | pytest; tests/cases holds inputs that the project writes (planted layout cases, sweep fixtures) |
-| doc/ | design review, run counts, block descriptions, hand analysis |
+| doc/ | design review, run counts, block descriptions, hand analysis, the op-amp |

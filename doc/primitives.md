@@ -76,6 +76,7 @@ The areas are signoff's CELL.area_um2 figures from `signoff run signoff/primitiv
 | dtmos_pfet_w20_l1_f4 | 20/1 um, 4 fingers | | 111.1 |
 | dtmos_nfet_w4_l2_f2 | 4/2 um, 2 fingers | | 155.1 |
 | dtmos_nfet_w20_l1_f4 | 20/1 um, 4 fingers | | 211.4 |
+| dtmos_pfet_w120_l2_f24 | 120/2 um, 24 fingers | op-amp M10 | 691.9 |
 | guard_ring_p_w5_h5 | 5 x 5 um box | | 34.0 |
 | diff_pair_dp_w8_l1_f4 | 2 x 8/1 um, 4 fingers each | | 299.5 |
 | diff_pair_dp_w60_l0p35_f12 | 2 x 60/0.35 um, 12 fingers each | op-amp M4, M5 | 474.4 |
@@ -86,7 +87,7 @@ The areas are signoff's CELL.area_um2 figures from `signoff run signoff/primitiv
 | current_mirror_dp_w10_l8_f2_r1_o1 | 1:1 DTMOS, 10/8 um | op-amp M2, M3 | 587.3 |
 | current_mirror_dp_w10_l4_f2_r1_o2 | 1:1:1 DTMOS, 10/4 um | op-amp M12, M1, M13 | 475.1 |
 | mim_array_w10_l10_r4_c4 | 4 x 4 units of 10 x 10 um | 3.3 pF | 4651.2 |
-| mim_array_w9p2_l9p2_r2_c3 | 2 x 3 units of 9.2 x 9.2 um | op-amp Miller capacitor, 1.05 pF | 2257.8 |
+| mim_array_w9p4_l9p4_r2_c3 | 2 x 3 units of 9.4 x 9.4 um | op-amp Miller capacitor, 1.10 pF | 2343.6 |
 
 The deep n-well and its ring make up most of an nfet DTMOS cell's area, and the dummy ring most of a small MIM array's. A lone guard ring has no device, so signoff's LVS refuses it and a Magic extraction in tests/test_guard_ring.py stands in (see signoff/pending).
 
@@ -110,7 +111,7 @@ The benches are typed out from the catalogue by `python3 -m northresh_cells benc
 | bench | what it does | figure | worst or spread | limit |
 |---|---|---|---|---|
 | mirror | 20 nA into REF of the 1:2 nfet mirror, OUT1 held at the reference's drain voltage by an ideal follower | ratio_error_pct, magnitude | 3.8e-9 % (tt_cold) | at most 1 % |
-| mim | each catalogue array against its active unit count times one PDK unit of the same size in the same deck | cap_error_pct, magnitude | 1.54 to 2.69 % (worst ff_cold) | at most 10 % |
+| mim | each catalogue array against its active unit count times one PDK unit of the same size in the same deck | cap_error_pct, magnitude | 1.54 to 2.63 % (worst ff_cold) | at most 10 % |
 | mirror_mc | the mirror bench under mismatch, 30 samples at tt_cold | ratio_error_pct, signed | -23.3 to +27.4 % (3 sigma about the mean) | stretch |
 | pair_mc | the 8/1 um DTMOS pair from a 20 nA tail into two equal ideal current sinks, the gates moved apart about analog ground by a gain of 1000 on the drain difference until the currents balance | vos_mv, V(GB) - V(GA), signed | -8.08 to +7.81 mV (3 sigma about the mean) | stretch |
 
