@@ -174,7 +174,7 @@ def test_short_line_fails(tmp_path):
 
 def test_wrong_header_fails(tmp_path):
     path = fits.fixture(copy_fixtures(tmp_path), "ff_cold")
-    path.write_text(path.read_text().replace(fits.HEADER, "# written by hand", 1))
+    path.write_text(path.read_text().replace(fits.HEADER, "# written by another tool", 1))
     with pytest.raises(fits.FitError, match=r"sweep_ff_cold\.csv:1: expected the header"):
         fits.load(tmp_path)
 

@@ -65,6 +65,22 @@ def fingers_of(model, finger, l, fingers, prefix, nets):
             for number, row in enumerate(junctions(finger, l, fingers), start=1)]
 
 
+def paint_contacts(layout, contact, regions, finger, source_bus, drain_bus):
+    """A contact column on every source and drain region, each joined on metal1 to its bus, then the buses."""
+    half = rules.CONTACT / 2
+    for x1, x2, net in regions:
+        centre_x = (x1 + x2) / 2
+        cut = Box(centre_x - half, rules.DIFF_ENCLOSE_CONTACT, centre_x + half, finger - rules.DIFF_ENCLOSE_CONTACT)
+        layout.paint(contact, cut)
+        layout.paint("li", cut.grow(0, rules.LI_ENCLOSE_CONTACT))
+        layout.paint("mcon", cut)
+        strip = cut.grow(rules.M1_ENCLOSE_MCON, rules.M1_END_MCON)
+        bus = source_bus if net == "S" else drain_bus
+        layout.paint("m1", strip.union(Box(strip.x1, bus.y1, strip.x2, bus.y2)))
+    layout.paint("m1", source_bus)
+    layout.paint("m1", drain_bus)
+
+
 def _dtmos(flavour, w, l, fingers, kit):
     check_kit(kit)
     facts = FLAVOURS[flavour]
@@ -100,17 +116,7 @@ def _dtmos(flavour, w, l, fingers, kit):
     # source and drain contacts, metal1 to the buses
     source_bus = Box(0, finger + BUS_GAP, right, finger + BUS_GAP + BUS)
     drain_bus = Box(0, gate_li.y1 - BUS_GAP - BUS, right, gate_li.y1 - BUS_GAP)
-    for x1, x2, net in regions:
-        centre_x = (x1 + x2) / 2
-        cut = Box(centre_x - half, rules.DIFF_ENCLOSE_CONTACT, centre_x + half, finger - rules.DIFF_ENCLOSE_CONTACT)
-        layout.paint(facts["contact"], cut)
-        layout.paint("li", cut.grow(0, rules.LI_ENCLOSE_CONTACT))
-        layout.paint("mcon", cut)
-        strip = cut.grow(rules.M1_ENCLOSE_MCON, rules.M1_END_MCON)
-        bus = source_bus if net == "S" else drain_bus
-        layout.paint("m1", strip.union(Box(strip.x1, bus.y1, strip.x2, bus.y2)))
-    layout.paint("m1", source_bus)
-    layout.paint("m1", drain_bus)
+    paint_contacts(layout, facts["contact"], regions, finger, source_bus, drain_bus)
 
     # inner ring on the body, strapped to the gate bar at both ends
     inner = Box(-rules.DIFF_TO_TAP, drain_bus.y1 - 0.3, right + rules.DIFF_TO_TAP, source_bus.y2 + 0.3)

@@ -6,7 +6,7 @@ from ..kit import PFET, check_kit
 from ..layout import Box, Layout
 from . import rules
 from .cell import Cell
-from .dtmos import BAR, BAR_GAP, BUS, BUS_GAP, check_sizes, diffusions, junctions
+from .dtmos import BAR, BAR_GAP, BUS, BUS_GAP, check_sizes, diffusions, junctions, paint_contacts
 from .guard_ring import mcon_pad, paint_ring
 
 GENERATOR = "diff_pair"
@@ -101,17 +101,7 @@ def _well(layout, facts, device, origin, finger, l, count):
     # device contacts on metal1 to the buses
     source_bus = Box(regions[0][0], finger + BUS_GAP, regions[-1][1], finger + BUS_GAP + BUS)
     drain_bus = Box(regions[0][0], gate_li.y1 - BUS_GAP - BUS, regions[-1][1], gate_li.y1 - BUS_GAP)
-    for x1, x2, net in regions:
-        centre_x = (x1 + x2) / 2
-        cut = Box(centre_x - half, rules.DIFF_ENCLOSE_CONTACT, centre_x + half, finger - rules.DIFF_ENCLOSE_CONTACT)
-        layout.paint(facts["contact"], cut)
-        layout.paint("li", cut.grow(0, rules.LI_ENCLOSE_CONTACT))
-        layout.paint("mcon", cut)
-        strip_m1 = cut.grow(rules.M1_ENCLOSE_MCON, rules.M1_END_MCON)
-        bus = source_bus if net == "S" else drain_bus
-        layout.paint("m1", strip_m1.union(Box(strip_m1.x1, bus.y1, strip_m1.x2, bus.y2)))
-    layout.paint("m1", source_bus)
-    layout.paint("m1", drain_bus)
+    paint_contacts(layout, facts["contact"], regions, finger, source_bus, drain_bus)
 
     # dummy contacts run on li down to the gate bar, which puts every dummy terminal on the gate net
     for island in islands:
