@@ -9,6 +9,24 @@ ulv_opamp is the 11-transistor DTMOS op-amp of "An Ultra Low-Voltage Ultra Low-P
 | IBIAS | input | 20 nA sunk from the pin to VSS by the user |
 | VDD, VSS | supply | +0.25 V and -0.25 V; VSS is also the substrate |
 
+## Sizes
+
+The sizes come from `python3 -m northresh_cells.analysis size`, which writes cells/ulv_opamp/sizing.toml (doc/analysis.md gives the method). IBIAS is 20 nA.
+
+| device | role | type | W (um) | L (um) | fingers |
+|---|---|---|---|---|---|
+| M12 | bias diode | DTMOS pfet | 10 | 4 | 2 |
+| M1 | tail | DTMOS pfet | 10 | 4 | 2 |
+| M13 | bias leg | DTMOS pfet | 10 | 4 | 2 |
+| M4, M5 | input pair | DTMOS pfet | 60 | 0.35 | 12 |
+| M6, M9 | mirror diodes | nfet | 200 | 0.25 | 20 |
+| M7, M8 | mirrors | nfet | 200 | 0.25 | 20 |
+| M2, M3 | fold mirror | DTMOS pfet | 10 | 8 | 2 |
+| M10 | output | DTMOS pfet | 120 | 2 | 24 |
+| M14 | sink diode | nfet | 20 | 1 | 2 |
+| M11 | output sink | nfet | 800 | 1 | 80 |
+| Miller capacitor | | cap_mim_m3_1 | 1.10 pF | | 6 units |
+
 ## Schematic
 
 The schematic cells/ulv_opamp/ulv_opamp.sch is typed out by `python3 cells/ulv_opamp/schematic.py` from the sizing table cells/ulv_opamp/sizing.toml (doc/analysis.md), and every device in it is an instance of a catalogue primitive, so the layout can be built from the same cells.
