@@ -61,12 +61,12 @@ class Design:
 
 # nodes solved at DC; the rails and INP are fixed, INN follows OUT in the buffer
 NODES = ["ibias", "b14", "tail", "d4", "d5", "d2", "o1", "out"]
+TERMINALS = {"d": "drain", "g": "gate", "s": "source", "b": "body"}
 
 
 def drain_current(model, corner, device, voltages):
     """Current into the drain terminal, from the node voltages."""
-    v = {net: voltages[net] for net in (device.drain, device.gate, device.source, device.body)}
-    d, g, s, b = (v[net] for net in (device.drain, device.gate, device.source, device.body))
+    d, g, s, b = (voltages[net] for net in (device.drain, device.gate, device.source, device.body))
     if device.flavour == "n":
         sign = 1.0 if d >= s else -1.0
         high, low = (d, s) if d >= s else (s, d)
@@ -174,7 +174,7 @@ class Circuit:
         for device in self.design.devices:
             row = {}
             for terminal in "dgsb":
-                net = getattr(device, {"d": "drain", "g": "gate", "s": "source", "b": "body"}[terminal])
+                net = getattr(device, TERMINALS[terminal])
                 up, down = dict(voltages), dict(voltages)
                 # a terminal is moved alone, even where two share a net
                 up_device = _with_terminal(device, terminal, "__probe")
@@ -185,8 +185,8 @@ class Circuit:
             table[device.name] = row
         return table
 
-    def loop_gain(self, voltages, capacitances, frequencies, node="out"):
-        """Open-loop gain V(node)/V(INN) at each frequency, INP and the rails at AC ground."""
+    def loop_gain(self, voltages, capacitances, frequencies):
+        """Open-loop gain V(OUT)/V(INN) at each frequency, INP and the rails at AC ground."""
         used = {getattr(device, field) for device in self.design.devices for field in ("drain", "gate", "source", "body")}
         nodes = [node for node in NODES if node in used]
         index = {node: position for position, node in enumerate(nodes)}
@@ -204,17 +204,16 @@ class Circuit:
             elif column_net == "inn":
                 drive[index[row_net]] -= value
 
+        # the rails and INP are in no row or column, so they stand at AC ground
         table = self.conductances(voltages)
-        nets = {"d": "drain", "g": "gate", "s": "source", "b": "body"}
         for device in self.design.devices:
             for terminal, value in table[device.name].items():
-                column = getattr(device, nets[terminal])
-                stamp(conductance, drive_g, device.drain, _ac(column, voltages), value)
-                stamp(conductance, drive_g, device.source, _ac(column, voltages), -value)
+                column = getattr(device, TERMINALS[terminal])
+                stamp(conductance, drive_g, device.drain, column, value)
+                stamp(conductance, drive_g, device.source, column, -value)
             matrix = capacitances.matrix(device.flavour, device.length, device.w)
             for (row, column), value in matrix.items():
-                stamp(capacitance, drive_c, _ac(getattr(device, nets[row]), voltages),
-                      _ac(getattr(device, nets[column]), voltages), value)
+                stamp(capacitance, drive_c, getattr(device, TERMINALS[row]), getattr(device, TERMINALS[column]), value)
 
         for a, b, value in (("o1", "out", self.design.cc), ("out", None, LOAD)):
             capacitance[index[a], index[a]] += value
@@ -227,18 +226,12 @@ class Circuit:
         for frequency in frequencies:
             omega = 2j * math.pi * frequency
             solution = np.linalg.solve(conductance + omega * capacitance, drive_g + omega * drive_c)
-            gains.append(solution[index[node]])
+            gains.append(solution[index["out"]])
         return np.array(gains)
 
 
 def _with_terminal(device, terminal, net):
-    field = {"d": "drain", "g": "gate", "s": "source", "b": "body"}[terminal]
-    return replace(device, **{field: net})
-
-
-def _ac(net, voltages):
-    """Rails and INP are AC ground; every other net keeps its name."""
-    return None if net in ("vdd", "vss", "inp") else net
+    return replace(device, **{TERMINALS[terminal]: net})
 
 
 def loop_figures(gains, frequencies):

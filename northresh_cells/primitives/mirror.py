@@ -2,20 +2,18 @@ from dataclasses import dataclass
 
 from .. import sizes
 from ..checks.centroid import centroid
-from ..kit import NFET, PFET, check_kit, snap
+from ..kit import check_kit, snap
 from ..layout import Box, Layout
 from . import rules
 from .cell import Cell
+from .dtmos import FLAVOURS as DTMOS_FLAVOURS
 from .dtmos import BAR, BAR_GAP, BUS, BUS_GAP, check_sizes
 from .guard_ring import mcon_pad, paint_ring
 
 GENERATOR = "current_mirror"
 KEYS = ["w", "l", "f", "r", "o"]
 
-FLAVOURS = {
-    "n": {"model": NFET, "diffusion": "ndiff", "contact": "ndc", "gate": "nfetlvt", "dummy": "S"},
-    "dp": {"model": PFET, "diffusion": "pdiff", "contact": "pdc", "gate": "pfetlvt", "dummy": "REF"},
-}
+FLAVOURS = {"n": {**DTMOS_FLAVOURS["n"], "dummy": "S"}, "dp": {**DTMOS_FLAVOURS["p"], "dummy": "REF"}}
 
 # diffusion is broken where two fingers cannot share a region
 DIFF_BREAK = 0.3

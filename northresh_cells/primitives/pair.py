@@ -2,18 +2,17 @@ from dataclasses import dataclass
 
 from .. import sizes
 from ..checks.centroid import centroid
-from ..kit import PFET, check_kit
+from ..kit import check_kit
 from ..layout import Box, Layout
 from . import rules
 from .cell import Cell
+from .dtmos import FLAVOURS as DTMOS_FLAVOURS
 from .dtmos import BAR, BAR_GAP, BUS, BUS_GAP, check_sizes, diffusions, junctions, paint_contacts
 from .guard_ring import mcon_pad, paint_ring
 
 GENERATOR = "diff_pair"
 
-FLAVOURS = {
-    "dp": {"model": PFET, "diffusion": "pdiff", "contact": "pdc", "gate": "pfetlvt", "body": "n"},
-}
+FLAVOURS = {"dp": DTMOS_FLAVOURS["p"]}
 
 PORTS = ["DA", "DB", "GA", "GB", "S", "VSS"]
 
