@@ -1,6 +1,6 @@
 """Testbench decks typed out from the catalogue, one line group per catalogue cell."""
 
-from .kit import NFET, PFET
+from .kit import MODELS
 from .primitives.dtmos import check_sizes, fingers_of
 from . import sizes
 
@@ -10,7 +10,7 @@ DRAIN = 0.25
 
 
 def _reference(index, flavour, values, source, drain, gate):
-    model = PFET if flavour == "p" else NFET
+    model = MODELS[flavour]
     fingers = int(values["f"])
     finger = check_sizes(model, values["w"], values["l"], fingers)
     return fingers_of(model, finger, values["l"], fingers, f"xref{index}_", f"{drain} {gate} {source} {source}")

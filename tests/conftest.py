@@ -1,9 +1,10 @@
-import os
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from northresh_cells.kit import magicrc
 
 ROOT = Path(__file__).resolve().parent.parent
 CATALOGUE = ROOT / "signoff" / "primitives.toml"
@@ -25,9 +26,8 @@ def built():
 
 
 def magic(script, folder):
-    rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     path = Path(folder) / "run.tcl"
     path.write_text(script)
-    result = subprocess.run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), str(path)],
+    result = subprocess.run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(path)],
                             cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     return result

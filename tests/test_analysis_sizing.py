@@ -143,3 +143,43 @@ def test_no_inverter_size_holds_both_rows(model):
     for _, results in rows:
         found = sizing.misses(results)
         assert "phase_margin at ss_cold" in found or "supply_current at ff_hot" in found
+
+
+# the limits come from the specification's locked file, not from copies in the sizing code
+
+def test_limits_are_read_from_the_file(tmp_path):
+    limits = tmp_path / "opamp.limits.toml"
+    limits.write_text(sizing.LIMITS.read_text().replace("min = 45\n", "min = 46\n", 1))
+    assert sizing.spec_limits(limits)["dc_gain"] == 46
+    assert sizing.spec_limits()["dc_gain"] == sizing.GAIN_DB
+
+
+@pytest.mark.parametrize("first, second", [("offset", "offset_neg"), ("offset_neg", "offset"),
+                                           ("swing_high", "swing_low"), ("swing_low", "swing_high")])
+def test_shared_bound_is_the_tighter_row_in_either_order(first, second):
+    limits = sizing.spec_limits()
+    limits[first], limits[second] = 0.014, 0.015
+    offset, swing = sizing.bounds(limits)[4:]
+    assert (offset if first.startswith("offset") else swing) == 0.014
+
+
+def test_bounds_in_si_units():
+    assert sizing.bounds(sizing.spec_limits()) == pytest.approx((45, 20e3, 50, 2e-6, 15e-3, 0.1))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('unit = "kHz"', 'unit = "Hz"', "row ugf is in 'Hz'"),
+    ('name = "swing_low"', 'name = "swing_bottom"', "no max for the row swing_low"),
+    ("max = 2\n", 'max = "2"\n', "supply_current has max = '2'"),
+    ("[[spec]]", "[[spec]", "cannot read the op-amp's limits"),
+])
+def test_unreadable_limits_fail(tmp_path, old, new, message):
+    limits = tmp_path / "opamp.limits.toml"
+    limits.write_text(sizing.LIMITS.read_text().replace(old, new, 1))
+    with pytest.raises(opamp.AnalysisError, match=message):
+        sizing.spec_limits(limits)
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(opamp.AnalysisError, match="cannot read the op-amp's limits"):
+        sizing.spec_limits(tmp_path / "absent.toml")

@@ -1,15 +1,13 @@
-import os
 import shutil
 import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from conftest import ROOT, tool
+from conftest import ROOT, magic, tool
 from northresh_cells import catalogue
 from northresh_cells.checks import dtmos
 
@@ -20,6 +18,9 @@ DTMOS_CELLS = [name for name in catalogue.names(ROOT / "signoff" / "primitives.t
 # planted cases that the check does not catch, with the reason; each still runs and must keep failing
 MISSES = {}
 
+# the clean cell that the tests of unreadable input edit
+CLEAN = "dtmos_pfet_w4_l2_f2"
+
 
 def run_check(gds, schematic, *extra):
     result = subprocess.run([sys.executable, "-m", "northresh_cells.checks.dtmos", str(gds), str(schematic), *extra],
@@ -27,10 +28,16 @@ def run_check(gds, schematic, *extra):
     return result.returncode, result.stdout + result.stderr
 
 
+def run_edited(built, tmp_path, old, new, count=-1):
+    """The check on the clean PMOS cell's GDS against its schematic with old replaced by new."""
+    schematic = tmp_path / f"{CLEAN}.spice"
+    schematic.write_text((built / f"{CLEAN}.spice").read_text().replace(old, new, count))
+    status, output = run_check(built / f"{CLEAN}.gds", schematic)
+    return status, output, schematic
+
+
 def magic_script(folder, cell):
-    rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    subprocess.run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), f"{cell}.tcl"], cwd=folder,
-                   capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    magic((folder / f"{cell}.tcl").read_text(), folder)
     gds = folder / f"{cell}.gds"
     assert gds.is_file(), f"magic wrote no {gds}"
     return gds
@@ -191,19 +198,13 @@ def test_missing_schematic_fails(built, tmp_path):
 
 
 def test_unparsable_schematic_line_fails(built, tmp_path):
-    text = (built / "dtmos_pfet_w4_l2_f2.spice").read_text().replace("XM2 ", "RM2 ")
-    schematic = tmp_path / "dtmos_pfet_w4_l2_f2.spice"
-    schematic.write_text(text)
-    status, output = run_check(built / "dtmos_pfet_w4_l2_f2.gds", schematic)
+    status, output, schematic = run_edited(built, tmp_path, "XM2 ", "RM2 ")
     assert status == 2
     assert f"{schematic} line 4: cannot parse 'RM2 D G S G" in output
 
 
 def test_garbled_parameter_fails(built, tmp_path):
-    text = (built / "dtmos_pfet_w4_l2_f2.spice").read_text().replace("l=2 ", "l=2u2 ", 1)
-    schematic = tmp_path / "dtmos_pfet_w4_l2_f2.spice"
-    schematic.write_text(text)
-    status, output = run_check(built / "dtmos_pfet_w4_l2_f2.gds", schematic)
+    status, output, _ = run_edited(built, tmp_path, "l=2 ", "l=2u2 ", 1)
     assert status == 2
     assert "line 3: cannot read 'l=2u2'" in output
 
@@ -227,10 +228,7 @@ def test_empty_schematic_fails(built, tmp_path):
 
 
 def test_schematic_without_dtmos_device_fails(built, tmp_path):
-    text = (built / "dtmos_pfet_w4_l2_f2.spice").read_text().replace("D G S G", "D G S S")
-    schematic = tmp_path / "dtmos_pfet_w4_l2_f2.spice"
-    schematic.write_text(text)
-    status, output = run_check(built / "dtmos_pfet_w4_l2_f2.gds", schematic)
+    status, output, _ = run_edited(built, tmp_path, "D G S G", "D G S S")
     assert status == 2
     assert "holds no DTMOS device" in output
 
@@ -244,20 +242,13 @@ def test_garbled_gds_fails(built, tmp_path):
 
 
 def test_devices_of_no_size_in_the_layout_fail(built, tmp_path):
-    text = (built / "dtmos_pfet_w4_l2_f2.spice").read_text().replace("w=2 l=2", "w=2 l=1")
-    schematic = tmp_path / "dtmos_pfet_w4_l2_f2.spice"
-    schematic.write_text(text)
-    status, output = run_check(built / "dtmos_pfet_w4_l2_f2.gds", schematic)
+    status, output, _ = run_edited(built, tmp_path, "w=2 l=2", "w=2 l=1")
     assert status == 2
     assert "none of the 2 DTMOS devices" in output
 
 
 def test_one_device_of_no_size_in_the_layout_is_a_miss(built, tmp_path):
-    text = (built / "dtmos_pfet_w4_l2_f2.spice").read_text()
-    text = text.replace(".ends", "XM3 D G S G sky130_fd_pr__pfet_01v8_lvt w=2 l=2\n.ends")
-    schematic = tmp_path / "dtmos_pfet_w4_l2_f2.spice"
-    schematic.write_text(text)
-    status, output = run_check(built / "dtmos_pfet_w4_l2_f2.gds", schematic)
+    status, output, _ = run_edited(built, tmp_path, ".ends", "XM3 D G S G sky130_fd_pr__pfet_01v8_lvt w=2 l=2\n.ends")
     assert status == 1
     assert "XM3 FAIL: no pfet channel of W = 2 um and L = 2 um in the layout" in output
 

@@ -1,19 +1,17 @@
-import os
 import re
 import subprocess
-from pathlib import Path
 
 import pytest
 
 from conftest import ROOT, tool
 from northresh_cells import sizes
 from northresh_cells.analysis import spice
-from northresh_cells.kit import KitError
+from northresh_cells.kit import KitError, pdk_root
 from northresh_cells.primitives import build
 from northresh_cells.primitives.mim import GREATEST_UNIT, LEAST_UNIT, MODEL, mim_array, mim_bench
 
 CASES = ROOT / "tests" / "cases" / "mim"
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech"
+PDK = pdk_root() / "sky130A" / "libs.tech"
 CELLS = ["mim_array_w10_l10_r4_c4", "mim_array_w9p4_l9p4_r2_c3"]
 TT = spice.BY_NAME["tt_cold"]
 PARAMETER = re.compile(r"^\.param (sw_cap_mim_ca|sw_cap_mim_dw)\s*=\s*"

@@ -1,13 +1,11 @@
 import importlib.util
-import os
 import shutil
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
-from conftest import CATALOGUE, ROOT, tool
+from conftest import CATALOGUE, ROOT, magic, tool
 from northresh_cells import catalogue, sizes
 from northresh_cells.analysis import spice
 from northresh_cells.checks.centroid import misses
@@ -163,13 +161,10 @@ def test_moved_finger_is_a_miss(planted_pair, name):
 def drawn(tmp_path_factory):
     """Magic's .mag and .gds of every pair, written from the generator into a folder of their own."""
     folder = tmp_path_factory.mktemp("pairs")
-    rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     for name in PAIRS:
         cell = build(name)
-        (folder / f"{name}.tcl").write_text(cell.tcl())
         (folder / f"{name}.spice").write_text(cell.spice)
-        result = subprocess.run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), f"{name}.tcl"],
-                                cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        result = magic(cell.tcl(), folder)
         assert f"Generating output for cell {name}" in result.stdout + result.stderr, result.stdout + result.stderr
     return folder
 

@@ -4,7 +4,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from northresh_cells import catalogue
+from northresh_cells import catalogue, sizes
 from northresh_cells.primitives import build
 from northresh_cells.xschem import HALF_WIDTH, PITCH, on_right
 
@@ -18,14 +18,13 @@ MIM_AREA = 2e-15
 MIM_EDGE = 0.15e-15
 
 
-def number(value):
-    return f"{value:.3f}".rstrip("0").rstrip(".").replace(".", "p")
-
-
 def mirror_name(flavour, reference, output, outputs):
-    ratio = output["w"] / reference["w"]
-    return (f"current_mirror_{flavour}_w{number(reference['w'])}_l{number(reference['length'])}"
-            f"_f{reference['fingers']}_r{number(ratio)}_o{outputs}")
+    return sizes.name(f"current_mirror_{flavour}", w=reference["w"], l=reference["length"], f=reference["fingers"],
+                      r=output["w"] / reference["w"], o=outputs)
+
+
+def device_name(generator, row):
+    return sizes.name(generator, w=row["w"], l=row["length"], f=row["fingers"])
 
 
 def mim_capacitance(name):
@@ -49,7 +48,7 @@ def miller_cell(names, farads, tolerance=0.02):
         # 2 x 3 square units of side w hold 6 (2 fF w^2 + 0.6 fF w), solved for w to 0.1 um
         side = round((-0.6 + (0.36 + 8 * farads / 6e-15) ** 0.5) / 4, 1)
         raise ValueError(f"no catalogue MIM array lies within 2 percent of {farads * 1e12:.3g} pF; "
-                         f"add mim_array_w{number(side)}_l{number(side)}_r2_c3")
+                         f"add {sizes.name('mim_array', w=side, l=side, r=2, c=3)}")
     return min(near, key=lambda name: abs(mim_capacitance(name) - farads))
 
 
@@ -61,14 +60,12 @@ def instances(sizing, names):
         raise ValueError("the bias mirror's three devices differ in width")
     rows = [
         ("XBIAS", mirror_name("dp", m12, m1, 2), {"REF": "IBIAS", "OUT1": "tail", "OUT2": "b14", "S": "VDD"}),
-        ("XPAIR", f"diff_pair_dp_w{number(devices['M4']['w'])}_l{number(devices['M4']['length'])}"
-                  f"_f{devices['M4']['fingers']}",
+        ("XPAIR", device_name("diff_pair_dp", devices["M4"]),
          {"DA": "d4", "DB": "d5", "GA": "INP", "GB": "INN", "S": "tail"}),
         ("XLOADA", mirror_name("n", devices["M6"], devices["M7"], 1), {"REF": "d4", "OUT1": "d2", "S": "VSS"}),
         ("XLOADB", mirror_name("n", devices["M9"], devices["M8"], 1), {"REF": "d5", "OUT1": "o1", "S": "VSS"}),
         ("XFOLD", mirror_name("dp", devices["M2"], devices["M3"], 1), {"REF": "d2", "OUT1": "o1", "S": "VDD"}),
-        ("XOUT", f"dtmos_pfet_w{number(devices['M10']['w'])}_l{number(devices['M10']['length'])}"
-                 f"_f{devices['M10']['fingers']}", {"D": "OUT", "G": "o1", "S": "VDD"}),
+        ("XOUT", device_name("dtmos_pfet", devices["M10"]), {"D": "OUT", "G": "o1", "S": "VDD"}),
         ("XSINK", mirror_name("n", devices["M14"], devices["M11"], 1), {"REF": "b14", "OUT1": "OUT", "S": "VSS"}),
         ("XMILLER", miller_cell(names, sizing["cc_pf"] * 1e-12), {"TOP": "o1", "BOT": "OUT"}),
     ]

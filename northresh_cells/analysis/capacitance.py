@@ -3,11 +3,10 @@
 import math
 from pathlib import Path
 
-from ..kit import NFET, PFET
+from ..kit import MODELS
 from ..primitives.dtmos import fingers_of
 from . import fits, spice
 
-MODELS = {"p": PFET, "n": NFET}
 TERMINALS = "gdsb"
 FINGER = 5.0
 FINGERS = 2

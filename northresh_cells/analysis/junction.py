@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import NamedTuple
 
-from ..kit import NFET, PFET
+from ..kit import MODELS
 from ..primitives.dtmos import check_sizes, fingers_of
 from ..sizes import SizeError
 from . import spice
@@ -19,7 +19,6 @@ BIASES = (0.25, 0.5)
 WORKERS = 3
 SIZING = Path("cells/ulv_opamp/sizing.toml")
 FOLDER = Path("build/analysis/junction")
-MODELS = {"p": PFET, "n": NFET}
 NAME = re.compile(r"^[A-Za-z0-9_.-]+$")
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
 MARKER = "showmod of "

@@ -6,7 +6,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 from scipy.optimize import brentq
 
-from ..kit import NFET, PFET
+from ..kit import MODELS, PFET
 from ..primitives.dtmos import fingers_of
 from . import spice
 
@@ -285,7 +285,7 @@ def netlist(design):
     """Kit device lines of the design, one a finger, on the analysis's node names."""
     lines = []
     for device in design.devices:
-        model = PFET if device.flavour == "p" else NFET
+        model = MODELS[device.flavour]
         nets = " ".join((device.drain, device.gate, device.source, device.body))
         lines += fingers_of(model, device.finger, device.length, device.fingers, f"x{device.name.lower()}_", nets)
     lines.append(f"cc o1 out {design.cc:.4g}")

@@ -15,13 +15,51 @@ IBIAS = 20e-9
 SIZING = Path("cells/ulv_opamp/sizing.toml")
 FREQUENCIES = np.logspace(0, 7, 141)
 
-# the specification's six binding rows
-GAIN_DB = 45
-UGF_HZ = 20e3
-PM_DEG = 50
-SUPPLY_A = 2e-6
-OFFSET_V = 15e-3
-SWING_V = 0.1
+LIMITS = fits.ROOT / "signoff" / "opamp.limits.toml"
+# the specification's binding rows that the sizing aims at: row name, bound, the unit the row is written in,
+# and the factor that takes it to SI
+ROWS = {
+    "dc_gain": ("min", "dB", 1.0),
+    "ugf": ("min", "kHz", 1e3),
+    "phase_margin": ("min", "deg", 1.0),
+    "supply_current": ("max", "uA", 1e-6),
+    "offset": ("max", "mV", 1e-3),
+    "offset_neg": ("max", "mV", 1e-3),
+    "swing_high": ("max", "mV", 1e-3),
+    "swing_low": ("max", "mV", 1e-3),
+}
+
+
+def spec_limits(path=LIMITS):
+    """The limit of each row of ROWS, in SI units, read from the specification's locked limits file."""
+    path = Path(path)
+    try:
+        rows = {row["name"]: row for row in tomllib.loads(path.read_text())["spec"]}
+    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
+        raise AnalysisError(f"cannot read the op-amp's limits from {path}: {error!r}") from None
+    limits = {}
+    for name, (bound, unit, scale) in ROWS.items():
+        row = rows.get(name)
+        if row is None or bound not in row:
+            raise AnalysisError(f"{path} has no {bound} for the row {name}")
+        if row.get("unit") != unit:
+            raise AnalysisError(f"{path}: row {name} is in {row.get('unit')!r}, where the sizing reads {unit!r}")
+        if not isinstance(row[bound], (int, float)):
+            raise AnalysisError(f"{path}: row {name} has {bound} = {row[bound]!r}, which is not a number")
+        limits[name] = row[bound] * scale
+    return limits
+
+
+def bounds(limits):
+    """Gain, UGF, phase margin, supply, offset and swing bounds of the sizing, in that order.
+
+    The sizing holds one offset for both signs and one bound for both swing margins, so each takes the
+    tighter of its two rows."""
+    return (limits["dc_gain"], limits["ugf"], limits["phase_margin"], limits["supply_current"],
+            min(limits["offset"], limits["offset_neg"]), min(limits["swing_high"], limits["swing_low"]))
+
+
+GAIN_DB, UGF_HZ, PM_DEG, SUPPLY_A, OFFSET_V, SWING_V = bounds(spec_limits())
 
 # budget
 UGF_TT_HZ = 35e3

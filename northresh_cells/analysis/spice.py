@@ -1,10 +1,11 @@
 """Corners and a one-thread ngspice runner for the analysis decks."""
 
-import os
 import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
+
+from ..kit import spice_library
 
 
 @dataclass(frozen=True)
@@ -35,8 +36,7 @@ def thermal_voltage(temp):
 
 
 def library():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    path = root / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    path = spice_library()
     if not path.is_file():
         raise SimulationError(f"no PDK library at {path}")
     return path

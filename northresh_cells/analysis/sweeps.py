@@ -2,13 +2,12 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ..kit import NFET, PFET
+from ..kit import MODELS
 from ..primitives.dtmos import check_sizes, fingers_of
 from . import spice
 from .fits import (BODY_GATES, BODY_SWEEP, COLUMNS, DEFAULT_FOLDER, DRAIN, DRAIN_SWEEP, FINGER_WIDTHS, FINGERS, FLAVOURS,
                    GATE_SWEEP, GATES, HEADER, LENGTHS, ROOT, VTH_GATE)
 
-MODELS = {"p": PFET, "n": NFET}
 WORKERS = 3
 GMIN = 1e-15
 RUNS = ROOT / "build" / "analysis" / "sweeps"

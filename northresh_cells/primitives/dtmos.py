@@ -58,11 +58,11 @@ def junctions(finger, l, fingers):
     return rows
 
 
-def fingers_of(model, finger, l, fingers, prefix, nets):
-    """One kit device line a finger, named PREFIX1, PREFIX2 and so on, on the nets d g s b."""
+def fingers_of(model, finger, l, fingers, prefix, nets, start=1):
+    """One kit device line a finger, named PREFIX1, PREFIX2 and so on from start, on the nets d g s b."""
     return [f"{prefix}{number} {nets} {model} w={finger:g} l={l:g} "
             f"as={row['as']:.6g} ad={row['ad']:.6g} ps={row['ps']:.6g} pd={row['pd']:.6g}"
-            for number, row in enumerate(junctions(finger, l, fingers), start=1)]
+            for number, row in enumerate(junctions(finger, l, fingers), start=start)]
 
 
 def paint_contacts(layout, contact, regions, finger, source_bus, drain_bus):
@@ -81,6 +81,33 @@ def paint_contacts(layout, contact, regions, finger, source_bus, drain_bus):
     layout.paint("m1", drain_bus)
 
 
+def paint_gate(layout, layer, gate, below=-BAR_GAP):
+    """A gate box with its poly down to the level below (the gate bar's top) and its end cap above."""
+    layout.paint("poly", Box(gate.x1, below, gate.x2, 0))
+    layout.paint("poly", Box(gate.x1, gate.y2, gate.x2, gate.y2 + rules.POLY_ENDCAP))
+    return layout.paint(layer, gate)
+
+
+def paint_gate_bar(layout, gates):
+    """A poly bar under the gates, from the first to the last, with a poly contact under each gate.
+
+    Returns the li box over the contacts, which the caller paints once it has set its ends."""
+    bar = Box(gates[0].x1 - 0.2, -BAR_GAP - BAR, gates[-1].x2 + 0.2, -BAR_GAP)
+    layout.paint("poly", bar)
+    half = rules.CONTACT / 2
+    centre_y = (bar.y1 + bar.y2) / 2
+    for gate in gates:
+        centre_x = (gate.x1 + gate.x2) / 2
+        layout.paint("pc", Box(centre_x - half, centre_y - half, centre_x + half, centre_y + half))
+    return Box(bar.x1, centre_y - half - rules.LI_ENCLOSE_CONTACT, bar.x2, centre_y + half + rules.LI_ENCLOSE_CONTACT)
+
+
+def via1(centre_x, centre_y):
+    """The box of a via1 cut centred on the point."""
+    half = rules.VIA1 / 2
+    return Box(centre_x - half, centre_y - half, centre_x + half, centre_y + half)
+
+
 def _dtmos(flavour, w, l, fingers, kit):
     check_kit(kit)
     facts = FLAVOURS[flavour]
@@ -97,21 +124,10 @@ def _dtmos(flavour, w, l, fingers, kit):
     gates = []
     for index in range(fingers):
         x1 = regions[index][1]
-        gate = Box(x1, 0, x1 + l, finger)
-        gates.append(gate)
-        layout.paint("poly", Box(gate.x1, -BAR_GAP, gate.x2, 0))
-        layout.paint("poly", Box(gate.x1, finger, gate.x2, finger + rules.POLY_ENDCAP))
-        layout.paint(facts["gate"], gate)
+        gates.append(paint_gate(layout, facts["gate"], Box(x1, 0, x1 + l, finger)))
 
     # gate bar under the fingers
-    bar = Box(gates[0].x1 - 0.2, -BAR_GAP - BAR, gates[-1].x2 + 0.2, -BAR_GAP)
-    layout.paint("poly", bar)
-    half = rules.CONTACT / 2
-    centre_y = (bar.y1 + bar.y2) / 2
-    for gate in gates:
-        centre_x = (gate.x1 + gate.x2) / 2
-        layout.paint("pc", Box(centre_x - half, centre_y - half, centre_x + half, centre_y + half))
-    gate_li = Box(bar.x1, centre_y - half - rules.LI_ENCLOSE_CONTACT, bar.x2, centre_y + half + rules.LI_ENCLOSE_CONTACT)
+    gate_li = paint_gate_bar(layout, gates)
 
     # source and drain contacts, metal1 to the buses
     source_bus = Box(0, finger + BUS_GAP, right, finger + BUS_GAP + BUS)

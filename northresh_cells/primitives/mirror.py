@@ -7,7 +7,7 @@ from ..layout import Box, Layout
 from . import rules
 from .cell import Cell
 from .dtmos import FLAVOURS as DTMOS_FLAVOURS
-from .dtmos import BAR, BAR_GAP, BUS, BUS_GAP, check_sizes
+from .dtmos import BAR_GAP, BUS, BUS_GAP, check_sizes, paint_gate, paint_gate_bar, via1
 from .guard_ring import mcon_pad, paint_ring
 
 GENERATOR = "current_mirror"
@@ -18,9 +18,6 @@ FLAVOURS = {"n": {**DTMOS_FLAVOURS["n"], "dummy": "S"}, "dp": {**DTMOS_FLAVOURS[
 # diffusion is broken where two fingers cannot share a region
 DIFF_BREAK = 0.3
 
-# Magic draws via1 with its 0.055 um enclosure included, so 0.26 um across
-VIA = 0.26
-VIA_SURROUND = 0.03
 OUT_BUS = 0.34
 OUT_BUS_GAP = 0.3
 RING_CLEARANCE = 0.3
@@ -163,21 +160,14 @@ def current_mirror(flavour, w, l, f, r, o, kit="sky130"):
     boxes = {}
     for index, gate in enumerate(gates):
         below = -BAR_GAP if index in on_bar else -rules.POLY_ENDCAP
-        layout.paint("poly", Box(gate.x1, below, gate.x2, 0))
-        layout.paint("poly", Box(gate.x1, finger, gate.x2, finger + rules.POLY_ENDCAP))
-        painted = layout.paint(facts["gate"], gate)
+        painted = paint_gate(layout, facts["gate"], gate, below)
         device = fingers[index].device
         if device is not None:
             boxes.setdefault(device, []).append((painted.x1, painted.y1, painted.x2, painted.y2))
 
-    bar = Box(gates[on_bar[0]].x1 - 0.2, -BAR_GAP - BAR, gates[on_bar[-1]].x2 + 0.2, -BAR_GAP)
-    layout.paint("poly", bar)
+    gate_li = paint_gate_bar(layout, [gates[index] for index in on_bar])
     half = rules.CONTACT / 2
-    bar_y = (bar.y1 + bar.y2) / 2
-    for index in on_bar:
-        centre_x = (gates[index].x1 + gates[index].x2) / 2
-        layout.paint("pc", Box(centre_x - half, bar_y - half, centre_x + half, bar_y + half))
-    gate_li = Box(bar.x1, bar_y - half - rules.LI_ENCLOSE_CONTACT, bar.x2, bar_y + half + rules.LI_ENCLOSE_CONTACT)
+    bar_y = (gate_li.y1 + gate_li.y2) / 2
 
     # buses: sources above, one metal2 bus for each output below the gate bar
     source_bus = Box(row_left, finger + BUS_GAP, row_right, finger + BUS_GAP + BUS)
@@ -223,9 +213,9 @@ def current_mirror(flavour, w, l, f, r, o, kit="sky130"):
         else:
             bus = out_buses[net]
             bus_y = (bus.y1 + bus.y2) / 2
-            via = Box(centre_x - VIA / 2, bus_y - VIA / 2, centre_x + VIA / 2, bus_y + VIA / 2)
-            layout.paint("m1", strip.union(via.grow(0, VIA_SURROUND)))
-            layout.paint("m2", via.grow(VIA_SURROUND, 0))
+            via = via1(centre_x, bus_y)
+            layout.paint("m1", strip.union(via.grow(0, rules.VIA1_SURROUND)))
+            layout.paint("m2", via.grow(rules.VIA1_SURROUND, 0))
             layout.paint("via1", via)
     layout.paint("m1", source_bus)
     for bus in out_buses.values():

@@ -7,7 +7,8 @@ from ..layout import Box, Layout
 from . import rules
 from .cell import Cell
 from .dtmos import FLAVOURS as DTMOS_FLAVOURS
-from .dtmos import BAR, BAR_GAP, BUS, BUS_GAP, check_sizes, diffusions, junctions, paint_contacts
+from .dtmos import (BUS, BUS_GAP, check_sizes, diffusions, fingers_of, paint_contacts, paint_gate, paint_gate_bar,
+                    via1)
 from .guard_ring import mcon_pad, paint_ring
 
 GENERATOR = "diff_pair"
@@ -22,9 +23,6 @@ DUMMY_GAP = 0.27
 RING_GAP = 0.27
 RING_MARGIN = rules.DIFF_TO_TAP + rules.TAP + rules.NWELL_ENCLOSE_TAP + rules.WELL_TO_SUBSTRATE_TAP + rules.TAP
 
-# Magic draws via1 with its 0.055 um enclosure included, so 0.26 um across
-VIA = 0.26
-VIA_SURROUND = 0.03
 
 # offset testbench: the op-amp's input pair (M4, M5)
 OFFSET_CELL = "diff_pair_dp_w60_l0p35_f12"
@@ -55,13 +53,6 @@ def check_fingers(f):
     return int(f)
 
 
-def _via(layout, centre_x, centre_y):
-    half = VIA / 2
-    via = Box(centre_x - half, centre_y - half, centre_x + half, centre_y + half)
-    layout.paint("via1", via)
-    return via
-
-
 def _well(layout, facts, device, origin, finger, l, count):
     """A DTMOS well at x = origin: count fingers of one device between two end dummies, both rings around."""
     dummy = diffusions(finger, l, 1)
@@ -78,24 +69,15 @@ def _well(layout, facts, device, origin, finger, l, count):
     layout.paint(facts["diffusion"], Box(regions[0][0], 0, regions[-1][1], finger))
 
     # gates, the two dummies painted first
-    def paint_gate(x1):
-        gate = Box(x1, 0, x1 + l, finger)
-        layout.paint("poly", Box(gate.x1, -BAR_GAP, gate.x2, 0))
-        layout.paint("poly", Box(gate.x1, finger, gate.x2, finger + rules.POLY_ENDCAP))
-        return layout.paint(facts["gate"], gate)
+    def gate(x1):
+        return paint_gate(layout, facts["gate"], Box(x1, 0, x1 + l, finger))
 
-    dummies = [paint_gate(island[0][1]) for island in islands]
-    gates = [paint_gate(regions[index][1]) for index in range(count)]
+    dummies = [gate(island[0][1]) for island in islands]
+    gates = [gate(regions[index][1]) for index in range(count)]
 
     # gate bar under every gate
-    bar = Box(dummies[0].x1 - 0.2, -BAR_GAP - BAR, dummies[1].x2 + 0.2, -BAR_GAP)
-    layout.paint("poly", bar)
+    gate_li = paint_gate_bar(layout, [dummies[0], *gates, dummies[1]])
     half = rules.CONTACT / 2
-    centre_y = (bar.y1 + bar.y2) / 2
-    for gate in [dummies[0], *gates, dummies[1]]:
-        centre_x = (gate.x1 + gate.x2) / 2
-        layout.paint("pc", Box(centre_x - half, centre_y - half, centre_x + half, centre_y + half))
-    gate_li = Box(bar.x1, centre_y - half - rules.LI_ENCLOSE_CONTACT, bar.x2, centre_y + half + rules.LI_ENCLOSE_CONTACT)
 
     # device contacts on metal1 to the buses
     source_bus = Box(regions[0][0], finger + BUS_GAP, regions[-1][1], finger + BUS_GAP + BUS)
@@ -126,19 +108,17 @@ def _well(layout, facts, device, origin, finger, l, count):
 def _device_lines(model, finger, l, wells, device, nets):
     lines = []
     for well in (well for well in wells if well.device == device):
-        for row in junctions(finger, l, len(well.gates)):
-            lines.append(f"XM{device}{len(lines) + 1} {nets} {model} w={finger:g} l={l:g} "
-                         f"as={row['as']:.6g} ad={row['ad']:.6g} ps={row['ps']:.6g} pd={row['pd']:.6g}")
+        lines += fingers_of(model, finger, l, len(well.gates), f"XM{device}", nets, start=len(lines) + 1)
     return lines
 
 
 def _dummy_lines(model, finger, l, wells):
-    row = junctions(finger, l, 1)[0]
+    """One single-finger device a dummy, all four terminals on its well's gate net."""
     lines = []
-    for number, well in enumerate((well for well in wells for _ in well.dummies), start=1):
+    for well in wells:
         net = "G" + well.device
-        lines.append(f"XMD{number} {net} {net} {net} {net} {model} w={finger:g} l={l:g} "
-                     f"as={row['as']:.6g} ad={row['ad']:.6g} ps={row['ps']:.6g} pd={row['pd']:.6g}")
+        for _ in well.dummies:
+            lines += fingers_of(model, finger, l, 1, "XMD", f"{net} {net} {net} {net}", start=len(lines) + 1)
     return lines
 
 
@@ -166,19 +146,20 @@ def diff_pair(flavour, w, l, f, kit="sky130"):
     layout.paint("m1", source)
 
     # drains of A joined on metal2 over the middle well
-    vias = [_via(layout, (well.drain_bus.x1 + well.drain_bus.x2) / 2, (well.drain_bus.y1 + well.drain_bus.y2) / 2)
-            for well in (left, right)]
-    layout.paint("m2", Box(vias[0].x1 - VIA_SURROUND, left.drain_bus.y1, vias[1].x2 + VIA_SURROUND,
+    vias = [layout.paint("via1", via1((well.drain_bus.x1 + well.drain_bus.x2) / 2,
+                                      (well.drain_bus.y1 + well.drain_bus.y2) / 2)) for well in (left, right)]
+    layout.paint("m2", Box(vias[0].x1 - rules.VIA1_SURROUND, left.drain_bus.y1, vias[1].x2 + rules.VIA1_SURROUND,
                            left.drain_bus.y2))
 
     # gates of A joined on metal2 from the gate pads
     vias = []
     for well in (left, right):
         pad = well.gate_pad
-        via = _via(layout, (pad.x1 + pad.x2) / 2, (pad.y1 + pad.y2) / 2)
-        layout.paint("m1", Box(via.x1 - VIA_SURROUND, pad.y1, via.x2 + VIA_SURROUND, pad.y2))
+        via = layout.paint("via1", via1((pad.x1 + pad.x2) / 2, (pad.y1 + pad.y2) / 2))
+        layout.paint("m1", Box(via.x1 - rules.VIA1_SURROUND, pad.y1, via.x2 + rules.VIA1_SURROUND, pad.y2))
         vias.append(via)
-    layout.paint("m2", Box(vias[0].x1, vias[0].y1, vias[1].x2, vias[1].y2).grow(VIA_SURROUND, (BUS - VIA) / 2))
+    layout.paint("m2", Box(vias[0].x1, vias[0].y1, vias[1].x2, vias[1].y2).grow(rules.VIA1_SURROUND,
+                                                                               (BUS - rules.VIA1) / 2))
 
     # substrate rings joined across each gap on metal1
     ground = mcon_pad(layout, left.substrate_li[2], vertical=True)

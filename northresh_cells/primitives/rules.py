@@ -15,3 +15,7 @@ WELL_TO_SUBSTRATE_TAP = 0.5
 PWELL_TO_DNWELL_EDGE = 1.6
 NWELL_OUT_OF_DNWELL = 0.4
 NWELL_INTO_DNWELL = 1.03
+# Magic draws via1 with its 0.055 um enclosure included, so 0.26 um across; metal1 and metal2 reach
+# 0.03 um past that on the sides that need it
+VIA1 = 0.26
+VIA1_SURROUND = 0.03
