@@ -92,6 +92,29 @@ build/verdicts/%.txt: all FORCE
 	@cat $@
 	@grep -q "^SIGNOFF " $@ || { echo "signoff run signoff/$*.toml printed no verdict"; exit 1; }
 
+# the op-amp's benches at the four crossing corners, on the schematic and outside make test
+CROSSINGS := ss_cold_low_supply ff_hot_low_supply ss_hot_mim_low ff_hot_mim_high
+CROSSING_BENCHES := loop supply swing startup
+
+.PHONY: crossings
+
+crossings: build/crossings/table.md
+	@cat $<
+
+# signoff sim exits 1 for a missed row as well as a failed run, so only a higher status stops here;
+# the table then fails on any row that has no value
+build/crossings/table.md: cells/ulv_opamp/crossings.toml opamp FORCE
+	@rm -f $@
+	@mkdir -p $(@D)
+	@for crossing in $(CROSSINGS); do \
+		status=0; \
+		signoff sim -j 2 --out $(@D)/$$crossing $< $(CROSSING_BENCHES) --corner $$crossing --schematic \
+			> $(@D)/$$crossing.log 2>&1 || status=$$?; \
+		cat $(@D)/$$crossing.log; \
+		test $$status -le 1 || { echo "signoff sim stopped with status $$status at $$crossing"; exit 1; }; \
+	done
+	$(PYTHON) -m northresh_cells.crossings $(@D) $(CROSSINGS) --benches $(CROSSING_BENCHES) > $@
+
 test: all
 	$(PYTHON) -m pytest -q
 	$(MAKE) check-dtmos

@@ -27,7 +27,7 @@ Findings
      - With the inputs at analog ground the tail and the pair share 0.25 V. At ss and 0 C the tail kept 33 to 82 mV and 10 to 15 nA of a 20 nA bias, and 4 to 11 nA at +50 mV common mode. The unity-gain frequency then lands at 15 to 23 kHz against the 20 kHz row.
      - high
      - The sizing script predicts the tail current from the real tail voltage and the junction currents at ss and 0 C. Tail and diode are long, the pair runs at a source-gate voltage of at most 0.15 V there, the budget is 35 kHz at tt, and dummies in a DTMOS well sit on the well net.
-     - The sizing script predicts the tail current at ss_cold from the bias diode, the tail's real voltage and the junction current of its well (18.9 nA of 20 nA with 11.4 pA of junction current), and sizes the pair for 0.15 V of source-gate voltage there. tests/test_analysis_sizing.py holds the predicted tail current within 15 percent of ngspice at ss_cold. Found on the way: the pair's source-gate voltage falls by about 0.3 V from ss_cold to ff_hot, so at ff_hot the pair keeps only 12 to 40 mV of source-drain voltage and the 3 V_t rule at 0.45 V is not met (doc/analysis.md). The rows ugf_cm50 and phase_margin_cm50 hold the loop bench at +50 mV and -50 mV common mode at ss_cold, 25.7 kHz and 57.4 degrees at worst on the schematic (doc/opamp.md). Open: the extracted layout.
+     - The sizing script predicts the tail current at ss_cold from the bias diode, the tail's real voltage and the junction current of its well (17.8 nA of 20 nA with 11.4 pA of junction current), and sizes the pair for 0.19 V of source-gate voltage there (raised from 0.15 V by T2 below). tests/test_analysis_sizing.py holds the predicted tail current within 15 percent of ngspice at ss_cold. The rows dc_gain_cm50, ugf_cm50 and phase_margin_cm50 hold the loop bench at +50 mV and -50 mV common mode at all six corners. On the schematic the worst is 21.9 kHz at ss_cold with +50 mV, where the tail keeps about 29 mV and 12.6 nA (``signoff run -j 4 -v signoff/opamp.toml``, doc/opamp.md). Open: the extracted layout.
    * - R3
      - The layout check asked for one closed ring that encloses the well and connects to the gate, but a DTMOS PMOS has an inner n-tap ring on the gate and an outer substrate ring on VSS. Coded literally it fails every correct cell. Coded for the strapped ring only, a cell with the VSS ring around the well of M10 removed passes LVS, DRC, every row and the check.
      - medium
@@ -90,3 +90,34 @@ The study recorded with S2 was run afterwards to show that case.
      - high
      - A controlled flux offset (or flux-path phase) with defined DC feedback around the integrator, sized from lobe_2k at every corner. Loops are measured only after the flux mean has settled.
      - holds, shown by the flux offset study: ``ngspice -b benches/studies/flux_offset.sp`` printed lobe_ratio_start_zero = 0.461152 and lobe_ratio_mean_zero = 5.97546E-07. The tile is not built, and the case stands on the pending list under unbuilt:memristor:requirements.
+
+Third review
+------------
+
+Before the op-amp's layout, faults and views were planned, the architecture, the landed schematic and the next work items were read once more.
+Findings T2 and T3 were then run on the schematic of the first sizing with the project's loop bench at extra corners, and the figures below are from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 25 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - coverage
+   * - T1
+     - A size edited in cells/ulv_opamp/sizing.toml differs from what ``python3 -m northresh_cells.analysis size`` writes, so signoff's rebuilt check fails on every landing that resizes.
+     - high
+     - Sizes change only through the sizing script's committed inputs (targets, constraints, fixed choices).
+     - The rebuilt check of ``signoff run signoff/opamp.toml`` compares the committed sizing with a fresh run in every CI build. The resizing for T2 changed only the script's inputs: the pair and mirror lengths, the pair's source-gate budget at ss_cold, the searched pair and mirror widths, the common modes of the loop rows, the headroom target and the model's unity-gain excess at tt_cold (doc/analysis.md).
+   * - T2
+     - The input pair of the first sizing kept about 12 mV of source-drain voltage at ff and 70 C in the model (27 mV in ngspice), so -50 mV of common mode starved it. The loop bench gave 11.1 kHz and 44.0 dB at ff_hot with -50 mV, and 16.2 kHz at 0.45 V. The common-mode rows ran at ss_cold only.
+     - high
+     - Common-mode rows of gain, UGF and phase margin at all six corners. The pair's headroom at the worst of ff_hot, 0.45 V and -50 mV is scored by the sizing script against 3 V_t.
+     - The pair and mirrors moved to 0.5 um, the pair to 80 um and the mirrors to 80 um. On the schematic every common-mode row is met at six corners, the worst being 53.0 dB at ff_hot with -50 mV and 21.9 kHz at ss_cold with +50 mV (doc/opamp.md). The 3 V_t target is met at ss_cold only, because the tail and the pair share the half rail (doc/analysis.md, three attempts). At ff_hot with 0.45 V and -50 mV the pair keeps 16.3 mV on the schematic, 10.5 mV predicted. tests/test_opamp_headroom.py holds the printed figure within 10 mV of the schematic at tt_cold and ff_hot.
+   * - T3
+     - The MIM's own spread moves Cc by 1.30 times against the locked corners. On the first sizing ff at 70 C with the MIM high gave 18.4 kHz, and ss at 70 C with the MIM low gave 48.8 degrees.
+     - high
+     - The crossings run on the schematic while the design is closed, and again after extraction.
+     - ``make crossings`` on the schematic of the present sizing: 27.0 kHz at ff_hot with the MIM high, 54.9 degrees at ss_hot with the MIM low, and every binding row met at the two low-supply crossings (doc/opamp.md). Three cases that add +-50 mV common mode to a crossing miss the unity-gain frequency and are listed there with their figures. Open: the same after extraction.

@@ -69,7 +69,7 @@ def test_supply_current_against_simulation(predicted, simulated):
 
 # The model's drain term under-predicts the output conductance of the short devices (see the gds
 # miss in test_analysis_fits.py), so the predicted gain runs high.
-@pytest.mark.xfail(strict=True, reason="listed miss: predicted DC gain 62.9 dB against 58.0 dB simulated at "
+@pytest.mark.xfail(strict=True, reason="listed miss: predicted DC gain 66.7 dB against 61.8 dB simulated at "
                    "tt_cold, beyond 3.5 dB (a factor of 1.5)")
 def test_dc_gain_against_simulation(predicted, simulated):
     assert predicted["tt_cold"].dc_gain_db == pytest.approx(simulated["tt_cold"]["dc_gain_db"], abs=3.5)
@@ -91,7 +91,7 @@ def test_phase_margin_against_simulation(predicted, simulated):
 # rows and choice
 
 def figures(**changes):
-    base = sizing.Figures("tt_cold", {}, {}, 60.0, 30e3, 60.0, 1e-6, 0.0, 1e-3, 0.05, 0.05, {})
+    base = sizing.Figures("tt_cold", {}, {}, 60.0, 30e3, 60.0, 1e-6, 0.0, 1e-3, 0.05, 0.05, {}, {}, 0.1)
     return replace(base, **changes)
 
 
@@ -132,6 +132,56 @@ def test_choice_prefers_the_larger_worst_margin_in_either_order():
     candidates = [(sizing.score(results), name) for name, results in (("wide", wide), ("thin", thin))]
     assert max(candidates)[1] == "wide"
     assert max(reversed(candidates))[1] == "wide"
+
+
+# common mode and headroom
+
+@pytest.mark.parametrize("loop, row", [
+    ((44.99, 30e3, 60.0), "dc_gain at +50 mV"),
+    ((60.0, 19.99e3, 60.0), "ugf at +50 mV"),
+    ((60.0, 30e3, 49.99), "phase_margin at +50 mV"),
+])
+def test_common_mode_row_just_past_its_limit_is_a_miss(loop, row):
+    assert sizing.misses([figures(common_mode={0.05: loop})]) == [f"{row} at tt_cold"]
+
+
+def test_common_mode_rows_at_their_limits_are_met():
+    assert sizing.misses([figures(common_mode={0.05: (45.0, 20e3, 50.0), -0.05: (45.0, 20e3, 50.0)})]) == []
+
+
+@pytest.mark.parametrize("first, second", [((60.0, 25e3, 55.0), (50.0, 35e3, 70.0)),
+                                           ((50.0, 35e3, 70.0), (60.0, 25e3, 55.0))])
+def test_loop_margins_take_the_worst_common_mode_in_either_order(first, second):
+    found = sizing.margins(figures(dc_gain_db=70.0, ugf_hz=40e3, phase_margin_deg=80.0,
+                                   common_mode={0.05: first, -0.05: second}))
+    assert found["dc_gain"] == pytest.approx(50.0 / (sizing.GAIN_DB + sizing.GAIN_OPTIMISM_DB) - 1)
+    assert found["ugf"] == pytest.approx(25e3 / sizing.UGF_HZ - 1)
+    assert found["phase_margin"] == pytest.approx(55.0 / (sizing.PM_DEG + sizing.PM_OPTIMISM_DEG) - 1)
+
+
+def test_headroom_target_is_three_thermal_voltages():
+    assert sizing.headroom_target("tt_cold") == pytest.approx(3 * 0.023539, rel=1e-3)
+    assert sizing.headroom_target("ff_hot") == pytest.approx(3 * 0.029571, rel=1e-3)
+
+
+def test_headroom_just_under_its_target_is_short():
+    target = sizing.headroom_target("tt_cold")
+    assert sizing.short_headroom([figures(headroom_v=target * 0.999)]) == ["tt_cold"]
+    assert sizing.short_headroom([figures(headroom_v=target * 1.001)]) == []
+    assert sizing.margins(figures(headroom_v=target * 0.999))["headroom"] < 0
+
+
+def test_choice_prefers_more_headroom_in_either_order():
+    roomy = [figures(headroom_v=0.2)]
+    tight = [figures(headroom_v=0.03)]
+    candidates = [(sizing.score(results), name) for name, results in (("roomy", roomy), ("tight", tight))]
+    assert max(candidates)[1] == "roomy"
+    assert max(reversed(candidates))[1] == "roomy"
+
+
+def test_missing_headroom_fails():
+    with pytest.raises(ValueError):
+        sizing.margins(figures(headroom_v=math.nan))
 
 
 # the inverter output stage of the reference paper

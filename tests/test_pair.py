@@ -16,7 +16,7 @@ from northresh_cells.primitives.pair import OFFSET_CELL, diff_pair, pair_mc
 from northresh_cells.sizes import SizeError
 
 CASES = ROOT / "tests" / "cases" / "pair"
-NAMED = ["diff_pair_dp_w8_l1_f4", "diff_pair_dp_w60_l0p35_f12"]
+NAMED = ["diff_pair_dp_w8_l1_f4", "diff_pair_dp_w80_l0p5_f16"]
 PAIRS = list(dict.fromkeys(NAMED + [name for name in catalogue.names(CATALOGUE) if name.startswith("diff_pair_")]))
 
 DUMMY_JUNCTIONS = ("Magic gives one dummy on a gate net the whole net's dummy diffusion as its source and every dummy "

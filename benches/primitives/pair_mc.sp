@@ -1,9 +1,9 @@
-pair_mc diff_pair_dp_w60_l0p35_f12 input offset with ideal loads and a 20nA ideal tail
+pair_mc diff_pair_dp_w80_l0p5_f16 input offset with ideal loads and a 20nA ideal tail
 * written by northresh_cells.primitives.pair from the catalogue in signoff/primitives.toml
 vvdd vdd 0 {vdd/2}
 vvss vss 0 {-vdd/2}
 itail vdd s 20n
-xdut da db ga gb s vss diff_pair_dp_w60_l0p35_f12
+xdut da db ga gb s vss diff_pair_dp_w80_l0p5_f16
 
 * loads: equal ideal current sinks, their common value set so that the drains sit 0.15 V under the sources
 bcommon common 0 v = 1000 * ((v(da) + v(db)) / 2 - v(s) + 0.15)

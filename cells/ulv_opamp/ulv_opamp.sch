@@ -17,19 +17,19 @@ C {lab_pin.sym} -60 20 0 0 {name=l_xbias_out1 lab=tail}
 C {lab_pin.sym} -60 40 0 0 {name=l_xbias_out2 lab=b14}
 C {lab_pin.sym} 60 0 0 1 {name=l_xbias_s lab=VDD}
 C {lab_pin.sym} 60 20 0 1 {name=l_xbias_vss lab=VSS}
-C {diff_pair_dp_w60_l0p35_f12.sym} 0 200 0 0 {name=XPAIR}
+C {diff_pair_dp_w80_l0p5_f16.sym} 0 200 0 0 {name=XPAIR}
 C {lab_pin.sym} -60 200 0 0 {name=l_xpair_da lab=d4}
 C {lab_pin.sym} -60 220 0 0 {name=l_xpair_db lab=d5}
 C {lab_pin.sym} -60 240 0 0 {name=l_xpair_ga lab=INP}
 C {lab_pin.sym} -60 260 0 0 {name=l_xpair_gb lab=INN}
 C {lab_pin.sym} 60 200 0 1 {name=l_xpair_s lab=tail}
 C {lab_pin.sym} 60 220 0 1 {name=l_xpair_vss lab=VSS}
-C {current_mirror_n_w200_l0p25_f20_r1_o1.sym} 0 400 0 0 {name=XLOADA}
+C {current_mirror_n_w80_l0p5_f8_r1_o1.sym} 0 400 0 0 {name=XLOADA}
 C {lab_pin.sym} -60 400 0 0 {name=l_xloada_ref lab=d4}
 C {lab_pin.sym} -60 420 0 0 {name=l_xloada_out1 lab=d2}
 C {lab_pin.sym} 60 400 0 1 {name=l_xloada_s lab=VSS}
 C {lab_pin.sym} 60 420 0 1 {name=l_xloada_vss lab=VSS}
-C {current_mirror_n_w200_l0p25_f20_r1_o1.sym} 0 600 0 0 {name=XLOADB}
+C {current_mirror_n_w80_l0p5_f8_r1_o1.sym} 0 600 0 0 {name=XLOADB}
 C {lab_pin.sym} -60 600 0 0 {name=l_xloadb_ref lab=d5}
 C {lab_pin.sym} -60 620 0 0 {name=l_xloadb_out1 lab=o1}
 C {lab_pin.sym} 60 600 0 1 {name=l_xloadb_s lab=VSS}
@@ -39,7 +39,7 @@ C {lab_pin.sym} -60 800 0 0 {name=l_xfold_ref lab=d2}
 C {lab_pin.sym} -60 820 0 0 {name=l_xfold_out1 lab=o1}
 C {lab_pin.sym} 60 800 0 1 {name=l_xfold_s lab=VDD}
 C {lab_pin.sym} 60 820 0 1 {name=l_xfold_vss lab=VSS}
-C {dtmos_pfet_w120_l2_f24.sym} 0 1000 0 0 {name=XOUT}
+C {dtmos_pfet_w135_l2_f27.sym} 0 1000 0 0 {name=XOUT}
 C {lab_pin.sym} -60 1000 0 0 {name=l_xout_d lab=OUT}
 C {lab_pin.sym} -60 1020 0 0 {name=l_xout_g lab=o1}
 C {lab_pin.sym} 60 1000 0 1 {name=l_xout_s lab=VDD}

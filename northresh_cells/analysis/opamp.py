@@ -79,9 +79,12 @@ def drain_current(model, corner, device, voltages):
 
 
 class Circuit:
-    def __init__(self, model, corner, design, junctions=None):
-        """junctions, where given, maps (device name, forward bias) to the body current of a DTMOS device."""
+    def __init__(self, model, corner, design, junctions=None, supply=spice.VDD):
+        """junctions, where given, maps (device name, forward bias) to the body current of a DTMOS device.
+
+        supply is the total between the rails, split evenly about analog ground."""
         self.model, self.corner, self.design, self.junctions = model, corner, design, junctions
+        self.vdd, self.vss = supply / 2, -supply / 2
 
     def currents(self, voltages):
         return {device.name: drain_current(self.model, self.corner, device, voltages)
@@ -97,8 +100,10 @@ class Circuit:
         return sum(self.junctions(device.name, voltages[device.source] - voltages[node])
                    for device in self.design.devices if device.dtmos and device.body == node)
 
-    def _solve(self, node, function, low=VSS, high=VDD):
+    def _solve(self, node, function, low=None, high=None):
         """The root of a monotone function of one node voltage between the rails."""
+        low = self.vss if low is None else low
+        high = self.vdd if high is None else high
         try:
             return brentq(function, low, high, xtol=1e-9, maxiter=200)
         except ValueError:
@@ -145,7 +150,7 @@ class Circuit:
 
     def operating_point(self, inp=0.0, inn=None):
         """Node voltages with INP at inp and INN at inn, or INN on OUT (the buffer) when inn is None."""
-        v = {"vdd": VDD, "vss": VSS, "inp": inp, "inn": 0.0 if inn is None else inn, "out": 0.0}
+        v = {"vdd": self.vdd, "vss": self.vss, "inp": inp, "inn": 0.0 if inn is None else inn, "out": 0.0}
 
         def bias(value):
             v["ibias"] = value
@@ -157,7 +162,7 @@ class Circuit:
                 return self.current("M14", v) + self.current("M13", v)
             v["b14"] = self._solve("b14", leg)
         else:
-            v["b14"] = VSS
+            v["b14"] = self.vss
 
         if inn is not None:
             return self._first_stage(v)
@@ -165,7 +170,7 @@ class Circuit:
         def follower(value):
             v["inn"] = value
             return self._first_stage(v)["out"] - value
-        v["inn"] = self._solve("inn", follower, VSS, VDD)
+        v["inn"] = self._solve("inn", follower)
         return self._first_stage(v)
 
     def conductances(self, voltages):
@@ -185,8 +190,8 @@ class Circuit:
             table[device.name] = row
         return table
 
-    def loop_gain(self, voltages, capacitances, frequencies):
-        """Open-loop gain V(OUT)/V(INN) at each frequency, INP and the rails at AC ground."""
+    def small_signal(self, voltages, capacitances):
+        """Conductance and capacitance matrices over the solved nodes, with the drive from INN."""
         used = {getattr(device, field) for device in self.design.devices for field in ("drain", "gate", "source", "body")}
         nodes = [node for node in NODES if node in used]
         index = {node: position for position, node in enumerate(nodes)}
@@ -221,13 +226,29 @@ class Circuit:
                 capacitance[index[b], index[b]] += value
                 capacitance[index[a], index[b]] -= value
                 capacitance[index[b], index[a]] -= value
+        return SmallSignal(nodes, conductance, capacitance, drive_g, drive_c)
 
+    def loop_gain(self, voltages, capacitances, frequencies):
+        """Open-loop gain V(OUT)/V(INN) at each frequency, INP and the rails at AC ground."""
+        network = self.small_signal(voltages, capacitances)
+        out = network.nodes.index("out")
         gains = []
         for frequency in frequencies:
             omega = 2j * math.pi * frequency
-            solution = np.linalg.solve(conductance + omega * capacitance, drive_g + omega * drive_c)
-            gains.append(solution[index["out"]])
+            solution = np.linalg.solve(network.conductance + omega * network.capacitance,
+                                       network.drive_g + omega * network.drive_c)
+            gains.append(solution[out])
         return np.array(gains)
+
+
+@dataclass(frozen=True)
+class SmallSignal:
+    """G and C over nodes (G + sC times the node voltages equals drive_g + s drive_c times V(INN))."""
+    nodes: list
+    conductance: np.ndarray
+    capacitance: np.ndarray
+    drive_g: np.ndarray
+    drive_c: np.ndarray
 
 
 def _with_terminal(device, terminal, net):
@@ -254,7 +275,7 @@ def swing(circuit):
     """VDD minus the highest output and the lowest output minus VSS, input overdriven by 0.25 V each way."""
     high = circuit.operating_point(inp=0.25, inn=-0.25)
     low = circuit.operating_point(inp=-0.25, inn=0.25)
-    return VDD - high["out"], low["out"] - VSS
+    return circuit.vdd - high["out"], low["out"] - circuit.vss
 
 
 def offset_sigma(circuit, voltages):

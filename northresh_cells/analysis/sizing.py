@@ -2,8 +2,9 @@
 
 import itertools
 import math
+from concurrent.futures import ProcessPoolExecutor
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -63,32 +64,51 @@ GAIN_DB, UGF_HZ, PM_DEG, SUPPLY_A, OFFSET_V, SWING_V = bounds(spec_limits())
 
 # budget
 UGF_TT_HZ = 35e3
-PAIR_VSG_SS_COLD = 0.15
+# The tail at ss_cold and the pair at ff_hot share the half rail. At 0.15 V the pair went into triode
+# at ff_hot with -50 mV, so the tail gives up some of its room at ss_cold with +50 mV.
+PAIR_VSG_SS_COLD = 0.19
 OFFSET_SHARE = 0.8
 
+# the loop rows hold at analog ground and at +-50 mV, the memristor tile's drive
+COMMON_MODES = (0.0, 0.05, -0.05)
+
+# pair headroom, aimed at 3 V_t of source-drain voltage where it is least
+HEADROOM_SUPPLY = 0.45
+HEADROOM_COMMON_MODE = -0.05
+HEADROOM_THERMAL_VOLTAGES = 3
+
 # The hand model gave 12 to 16 degrees more phase margin and up to 8 dB more gain than ngspice on
-# the same devices (doc/analysis.md), so the search asks for that much more.
+# the same devices (doc/analysis.md), so the search asks for that much more. Its unity-gain frequency
+# at tt_cold ran 14 percent over ngspice, which the Miller capacitor takes into account.
 PM_OPTIMISM_DEG = 16
 GAIN_OPTIMISM_DB = 8
+UGF_OPTIMISM = 1.14
 
 # fixed choices
 # two fingers each, because a 1:1:1 mirror of single fingers has no common centroid
 BIAS_LENGTH, BIAS_FINGER, BIAS_FINGERS = 4.0, 5.0, 2
-PAIR_LENGTH, PAIR_FINGER = 0.35, 5.0
-MIRROR_LENGTH, MIRROR_FINGER = 0.25, 10.0
+# 0.5 um rather than the least length, because the longer pfet sits about 50 mV higher and so keeps
+# the pair out of triode at ff_hot with -50 mV; the mirrors follow at 0.5 um for their gain
+PAIR_LENGTH, PAIR_FINGER = 0.5, 5.0
+MIRROR_LENGTH, MIRROR_FINGER = 0.5, 10.0
 FOLD_LENGTH, FOLD_FINGER = 2.0, 5.0
 OUTPUT_LENGTH, OUTPUT_FINGER = 2.0, 5.0
 SINK_LENGTH, SINK_FINGER = 1.0, 10.0
 SINK_DIODE_FINGERS = 2
 
 # searched choices
-PAIR_FINGERS = (8, 10, 12, 16)
+PAIR_FINGERS = (12, 14, 16, 18, 20)
 FOLDS = ((30.0, 2.0), (20.0, 4.0), (10.0, 8.0))
-MIRROR_WIDTHS = (150.0, 200.0, 300.0)
+# wider mirrors buy headroom at ff_hot, but in ngspice a 100 um mirror took 3.5 degrees more phase margin
+# than an 80 um one at ss_hot with the MIM low, which the fitted capacitances do not show
+MIRROR_WIDTHS = (60.0, 80.0)
 MIRROR_RATIOS = (0.5, 1.0)
 SINK_RATIOS = (20, 40)
 OUTPUT_LIMIT = 64
 INVERTER_FINGERS = (2, 4, 8, 16, 32, 64, 128, 256)
+
+# search processes, each evaluating whole candidates
+WORKERS = 4
 
 
 
@@ -106,6 +126,8 @@ class Figures:
     high_margin_v: float
     low_margin_v: float
     gm: dict
+    common_mode: dict = field(default_factory=dict)
+    headroom_v: float = math.nan
 
 
 def devices(pair, mirror, ratio, fold, output_fingers, sink_ratio, variant="product", fold_length=None):
@@ -136,6 +158,19 @@ def devices(pair, mirror, ratio, fold, output_fingers, sink_ratio, variant="prod
     return tuple(rows)
 
 
+def loop_at(model, capacitances, design, corner, common_mode):
+    """DC gain, unity-gain frequency and phase margin of the buffer with its input at common_mode."""
+    circuit = Circuit(model, corner, design)
+    voltages = circuit.operating_point(inp=common_mode)
+    return opamp.loop_figures(circuit.loop_gain(voltages, capacitances, FREQUENCIES), FREQUENCIES)
+
+
+def headroom(model, design, corner, supply=HEADROOM_SUPPLY, common_mode=HEADROOM_COMMON_MODE):
+    """Source-drain voltage of the input device M4 in the buffer at a low supply and common mode."""
+    voltages = Circuit(model, corner, design, supply=supply).operating_point(inp=common_mode)
+    return voltages["tail"] - voltages["d4"]
+
+
 def evaluate(model, capacitances, design, corner):
     circuit = Circuit(model, corner, design)
     voltages = circuit.operating_point()
@@ -147,20 +182,31 @@ def evaluate(model, capacitances, design, corner):
     sigma = opamp.offset_sigma(circuit, voltages)
     table = circuit.conductances(voltages)
     gm = {name: abs(row["g"] + (row["b"] if design.device(name).dtmos else 0.0)) for name, row in table.items()}
+    common_mode = {vcm: loop_at(model, capacitances, design, corner, vcm) for vcm in COMMON_MODES if vcm != 0.0}
     return Figures(corner, voltages, currents, dc_gain, ugf, margin, supply, voltages["out"] - voltages["inp"],
-                   sigma, high, low, gm)
+                   sigma, high, low, gm, common_mode, headroom(model, design, corner))
+
+
+def headroom_target(corner):
+    return HEADROOM_THERMAL_VOLTAGES * spice.thermal_voltage(spice.BY_NAME[corner].temp)
 
 
 def margins(figures):
-    """Normalised margin of each binding row at one corner; negative is a miss."""
+    """Normalised margin of each binding row at one corner, and of the pair's headroom; negative is a miss.
+
+    The loop rows take their worst over the common modes."""
+    if not math.isfinite(figures.headroom_v):
+        raise AnalysisError(f"{figures.corner}: the pair's headroom was not evaluated")
     offset = abs(figures.offset_v) + 3 * figures.sigma_v
+    loops = [(figures.dc_gain_db, figures.ugf_hz, figures.phase_margin_deg), *figures.common_mode.values()]
     return {
-        "dc_gain": figures.dc_gain_db / (GAIN_DB + GAIN_OPTIMISM_DB) - 1,
-        "ugf": figures.ugf_hz / UGF_HZ - 1,
-        "phase_margin": figures.phase_margin_deg / (PM_DEG + PM_OPTIMISM_DEG) - 1,
+        "dc_gain": min(gain for gain, _, _ in loops) / (GAIN_DB + GAIN_OPTIMISM_DB) - 1,
+        "ugf": min(ugf for _, ugf, _ in loops) / UGF_HZ - 1,
+        "phase_margin": min(margin for _, _, margin in loops) / (PM_DEG + PM_OPTIMISM_DEG) - 1,
         "supply_current": 1 - figures.supply_a / SUPPLY_A,
         "offset": 1 - offset / (OFFSET_SHARE * OFFSET_V),
         "swing": 1 - max(figures.high_margin_v, figures.low_margin_v) / SWING_V,
+        "headroom": figures.headroom_v / headroom_target(figures.corner) - 1,
     }
 
 
@@ -266,34 +312,42 @@ def size(model, capacitances, report=print):
     report(f"tail current at ss_cold {tail * 1e9:.1f} nA of {IBIAS * 1e9:.0f} nA, with {well * 1e12:.2f} pA of junction "
            f"current in the tail's well; least pair W = {least_pair:g} um")
 
+    choices = list(itertools.product(pairs, FOLDS, MIRROR_WIDTHS, MIRROR_RATIOS, SINK_RATIOS))
+    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        outcomes = list(pool.map(_candidate, itertools.repeat(model), itertools.repeat(capacitances), choices))
+
     best = None
-    for pair, (fold, fold_length), mirror, ratio, sink_ratio in itertools.product(
-            pairs, FOLDS, MIRROR_WIDTHS, MIRROR_RATIOS, SINK_RATIOS):
-        label = (f"pair {pair:g} um, fold {fold:g}/{fold_length:g} um, mirror {mirror:g} um x{ratio:g}, "
-                 f"sink x{sink_ratio}")
-        try:
-            output_fingers = balanced_output(model, pair, mirror, ratio, fold, fold_length, sink_ratio)
-            parts = devices(pair, mirror, ratio, fold, output_fingers, sink_ratio, fold_length=fold_length)
-
-            # Miller capacitor from the tt budget, rounded to 0.05 pF
-            cold = evaluate(model, capacitances, Design(parts, IBIAS, 1e-12), "tt_cold")
-            cc = max(0.3e-12, round(cold.ugf_hz * 1e-12 / UGF_TT_HZ / 0.05e-12) * 0.05e-12)
-            design = Design(parts, IBIAS, cc)
-            results = []
-            for corner in spice.CORNERS:
-                try:
-                    results.append(evaluate(model, capacitances, design, corner.name))
-                except AnalysisError as error:
-                    raise AnalysisError(f"{corner.name}: {error}") from None
-        except AnalysisError as error:
-            report(f"  {label}: {error}")
+    for label, outcome in outcomes:
+        if isinstance(outcome, str):
+            report(f"  {label}: {outcome}")
             continue
-
-        candidate = (score(results), design, results)
-        best = candidate if best is None else max(best, candidate, key=lambda item: item[0])
+        best = outcome if best is None else max(best, outcome, key=lambda item: item[0])
     if best is None:
         raise AnalysisError("no searched design has an operating point and a loop gain at every corner")
     return best
+
+
+def _candidate(model, capacitances, choice):
+    """(label, (score, design, results)) of one searched choice, or (label, the reason it has none)."""
+    pair, (fold, fold_length), mirror, ratio, sink_ratio = choice
+    label = f"pair {pair:g} um, fold {fold:g}/{fold_length:g} um, mirror {mirror:g} um x{ratio:g}, sink x{sink_ratio}"
+    try:
+        output_fingers = balanced_output(model, pair, mirror, ratio, fold, fold_length, sink_ratio)
+        parts = devices(pair, mirror, ratio, fold, output_fingers, sink_ratio, fold_length=fold_length)
+
+        # Miller capacitor from the tt budget, rounded to 0.05 pF
+        _, ugf, _ = loop_at(model, capacitances, Design(parts, IBIAS, 1e-12), "tt_cold", 0.0)
+        cc = max(0.3e-12, round(ugf * 1e-12 / (UGF_TT_HZ * UGF_OPTIMISM) / 0.05e-12) * 0.05e-12)
+        design = Design(parts, IBIAS, cc)
+        results = []
+        for corner in spice.CORNERS:
+            try:
+                results.append(evaluate(model, capacitances, design, corner.name))
+            except AnalysisError as error:
+                raise AnalysisError(f"{corner.name}: {error}") from None
+    except AnalysisError as error:
+        return label, str(error)
+    return label, (score(results), design, results)
 
 
 def inverter_study(model, capacitances, design, report=print):
@@ -392,6 +446,20 @@ def figure_table(results):
     return lines
 
 
+def common_mode_table(results):
+    """Loop figures at each common mode, and the pair's headroom against its target, at every corner."""
+    columns = [vcm for vcm in COMMON_MODES if vcm != 0.0]
+    head = " ".join(f"{f'gain/UGF/PM at {vcm * 1e3:+.0f} mV':>24}" for vcm in columns)
+    lines = [f"{'corner':8} {head} {'VSD4 at ' + f'{HEADROOM_SUPPLY:g} V, {HEADROOM_COMMON_MODE * 1e3:+.0f} mV':>22} "
+             f"{'target mV':>9}"]
+    for figures in results:
+        cells = " ".join(f"{f'{gain:.1f}/{ugf / 1e3:.1f}/{margin:.1f}':>24}"
+                         for gain, ugf, margin in (figures.common_mode[vcm] for vcm in columns))
+        lines.append(f"{figures.corner:8} {cells} {figures.headroom_v * 1e3:22.1f} "
+                     f"{headroom_target(figures.corner) * 1e3:9.1f}")
+    return lines
+
+
 def misses(results):
     """Rows whose predicted figure misses the specification's limit, without the search's allowances."""
     found = []
@@ -405,8 +473,18 @@ def misses(results):
             "offset": offset <= OFFSET_V,
             "swing": max(figures.high_margin_v, figures.low_margin_v) <= SWING_V,
         }
+        for vcm, (gain, ugf, margin) in figures.common_mode.items():
+            label = f"{vcm * 1e3:+.0f} mV"
+            checks[f"dc_gain at {label}"] = gain >= GAIN_DB
+            checks[f"ugf at {label}"] = ugf >= UGF_HZ
+            checks[f"phase_margin at {label}"] = margin >= PM_DEG
         found += [f"{row} at {figures.corner}" for row, met in checks.items() if not met]
     return found
+
+
+def short_headroom(results):
+    """Corners where the pair's source-drain voltage at the headroom point is under its target."""
+    return [figures.corner for figures in results if figures.headroom_v < headroom_target(figures.corner)]
 
 
 def add_command(commands):
@@ -426,8 +504,12 @@ def main(arguments):
           f"worst normalised margin {score[2]:+.2f}")
     print("\n".join(device_table(design)))
     print("\n".join(figure_table(results)))
+    print("\n".join(common_mode_table(results)))
     missed = misses(results)
     print("predicted misses: " + (", ".join(missed) if missed else "none"))
+    short = short_headroom(results)
+    print(f"pair headroom under {HEADROOM_THERMAL_VOLTAGES} V_t at {HEADROOM_SUPPLY:g} V and "
+          f"{HEADROOM_COMMON_MODE * 1e3:+.0f} mV: " + (", ".join(short) if short else "none"))
     write_sizing(design, results, arguments.sizing)
     print(f"wrote {arguments.sizing}")
 

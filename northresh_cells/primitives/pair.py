@@ -25,7 +25,7 @@ RING_MARGIN = rules.DIFF_TO_TAP + rules.TAP + rules.NWELL_ENCLOSE_TAP + rules.WE
 
 
 # offset testbench: the op-amp's input pair (M4, M5)
-OFFSET_CELL = "diff_pair_dp_w60_l0p35_f12"
+OFFSET_CELL = "diff_pair_dp_w80_l0p5_f16"
 TAIL_CURRENT = "20n"
 DRAIN_BELOW_SOURCE = 0.15
 LOOP_GAIN = 1000

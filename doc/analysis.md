@@ -17,24 +17,24 @@ Fitted parameters of the sizes the op-amp uses, from `python3 -m northresh_cells
 
 | corner | device | I_S (A) | V_TH (V) | n | V_D (V) | gamma | 2 Phi_F (V) | current error |
 |---|---|---|---|---|---|---|---|---|
-| tt_cold | pfet 5/0.35 | 2.05e-7 | 0.391 | 1.62 | 0.45 | 0.98 | 6.1 | 0.35 |
-| tt_cold | pfet 5/4 | 2.47e-7 | 0.491 | 1.52 | 5.4 | 1.23 | 4.3 | 0.10 |
-| tt_cold | nfet 10/0.25 | 6.74e-7 | 0.590 | 1.40 | 1.3 | 0.40 | 0.77 | 0.02 |
-| tt_hot | pfet 5/0.35 | 9.93e-8 | 0.248 | 1.64 | 0.51 | 1.00 | 10.0 | 0.19 |
-| tt_hot | pfet 5/4 | 8.46e-8 | 0.355 | 1.56 | 6.9 | 1.41 | 7.3 | 0.22 |
-| tt_hot | nfet 10/0.25 | 3.22e-7 | 0.527 | 1.41 | 1.5 | 0.40 | 0.86 | 0.03 |
-| ss_cold | pfet 5/0.35 | 4.81e-7 | 0.502 | 1.50 | 0.46 | 1.00 | 4.3 | 0.10 |
+| tt_cold | pfet 5/0.5 | 2.98e-7 | 0.465 | 1.54 | 0.64 | 0.83 | 2.7 | 0.24 |
+| tt_cold | pfet 5/4 | 2.46e-7 | 0.491 | 1.52 | 5.4 | 1.23 | 4.3 | 0.10 |
+| tt_cold | nfet 10/0.5 | 7.72e-7 | 0.539 | 1.36 | 1.8 | 0.42 | 0.96 | 0.01 |
+| tt_hot | pfet 5/0.5 | 1.02e-7 | 0.318 | 1.59 | 0.77 | 1.30 | 9.4 | 0.25 |
+| tt_hot | pfet 5/4 | 8.45e-8 | 0.355 | 1.56 | 6.9 | 1.41 | 7.3 | 0.22 |
+| tt_hot | nfet 10/0.5 | 3.60e-7 | 0.478 | 1.38 | 2.1 | 0.52 | 1.5 | 0.03 |
+| ss_cold | pfet 5/0.5 | 5.80e-7 | 0.565 | 1.46 | 0.64 | 0.75 | 1.8 | 0.05 |
 | ss_cold | pfet 5/4 | 4.39e-7 | 0.582 | 1.46 | 5.4 | 1.07 | 2.8 | 0.02 |
-| ss_cold | nfet 10/0.25 | 6.70e-7 | 0.616 | 1.39 | 1.4 | 0.40 | 0.80 | 0.02 |
-| ss_hot | pfet 5/0.35 | 1.20e-7 | 0.358 | 1.58 | 0.52 | 1.10 | 7.5 | 0.27 |
+| ss_cold | nfet 10/0.5 | 7.80e-7 | 0.562 | 1.36 | 1.8 | 0.39 | 0.83 | 0.01 |
+| ss_hot | pfet 5/0.5 | 1.47e-7 | 0.418 | 1.52 | 0.74 | 1.00 | 4.1 | 0.16 |
 | ss_hot | pfet 5/4 | 1.30e-7 | 0.445 | 1.50 | 6.7 | 1.14 | 3.9 | 0.11 |
-| ss_hot | nfet 10/0.25 | 3.22e-7 | 0.553 | 1.40 | 1.6 | 0.42 | 0.88 | 0.01 |
-| ff_cold | pfet 5/0.35 | 1.29e-7 | 0.280 | 1.71 | 0.44 | 0.93 | 9.4 | 0.43 |
-| ff_cold | pfet 5/4 | 1.21e-7 | 0.401 | 1.62 | 5.5 | 1.34 | 6.2 | 0.25 |
-| ff_cold | nfet 10/0.25 | 6.70e-7 | 0.566 | 1.40 | 1.2 | 0.39 | 0.77 | 0.02 |
-| ff_hot | pfet 5/0.35 | 7.82e-8 | 0.137 | 1.74 | 0.49 | 0.75 | 10.0 | 0.10 |
-| ff_hot | pfet 5/4 | 6.96e-8 | 0.264 | 1.60 | 6.9 | 1.39 | 10.0 | 0.16 |
-| ff_hot | nfet 10/0.25 | 3.18e-7 | 0.502 | 1.42 | 1.4 | 0.39 | 0.86 | 0.03 |
+| ss_hot | nfet 10/0.5 | 3.64e-7 | 0.501 | 1.37 | 2.2 | 0.51 | 1.3 | 0.03 |
+| ff_cold | pfet 5/0.5 | 1.38e-7 | 0.365 | 1.65 | 0.65 | 1.25 | 8.2 | 0.39 |
+| ff_cold | pfet 5/4 | 1.21e-7 | 0.401 | 1.61 | 5.5 | 1.34 | 6.2 | 0.25 |
+| ff_cold | nfet 10/0.5 | 7.56e-7 | 0.515 | 1.37 | 1.8 | 0.43 | 1.0 | 0.01 |
+| ff_hot | pfet 5/0.5 | 8.34e-8 | 0.217 | 1.65 | 0.76 | 1.07 | 10.0 | 0.18 |
+| ff_hot | pfet 5/4 | 6.95e-8 | 0.264 | 1.60 | 6.9 | 1.39 | 10.0 | 0.16 |
+| ff_hot | nfet 10/0.5 | 3.54e-7 | 0.454 | 1.39 | 2.1 | 0.47 | 1.3 | 0.04 |
 
 The pfet threshold shift is nearly linear over +-0.5 V, so 2 Phi_F often ends on its ceiling of 10 V. The predicted DTMOS current gain at |V_GS| = 0.2 V and |V_DS| = 0.25 V lies within 5.5 percent of the figures that signoff printed for the four DTMOS catalogue cells (doc/primitives.md).
 
@@ -42,30 +42,32 @@ Capacitances per um of width come from one ngspice operating point of every grid
 
 ## Junction check
 
-`python3 -m northresh_cells.analysis junction` simulates every DTMOS device of the sized op-amp with its gate and body on one node, at 0.25 V and 0.5 V of source-body forward bias and 0.25 V from drain to source, at the six corners (one ngspice process for each of tt, ss and ff, holding both temperatures). The body current of M10 (24 fingers of 5/2 um) printed by that command is shown below.
+`python3 -m northresh_cells.analysis junction` simulates every DTMOS device of the sized op-amp with its gate and body on one node, at 0.25 V and 0.5 V of source-body forward bias and 0.25 V from drain to source, at the six corners (one ngspice process for each of tt, ss and ff, holding both temperatures). The body current of M10 (27 fingers of 5/2 um) printed by that command is shown below.
 
 | forward bias | 0 C, every process | 70 C, every process | body over drain current, ss 70 C |
 |---|---|---|---|
-| 0.25 V | 6.2 pA | 0.18 nA | 3.5e-4 |
-| 0.5 V | 0.44 nA | 85 nA | 2.0e-3 |
+| 0.25 V | 6.9 pA | 0.16 nA | 2.8e-4 |
+| 0.5 V | 0.40 nA | 75 nA | 1.6e-3 |
 
-M10 sees the largest forward bias in use (0.5 V, when the first-stage output is pulled to VSS), and the command names it with ss_hot as the worst corner. The junction current is the same at tt, ss and ff within 1 percent and rises about 190 times from 0 C to 70 C, so both hot corners carry the largest body current, and ss_hot has the largest ratio because its drain current is the least. At 70 C the 85 nA flow into the first-stage output, which M8 can sink only up to the tail current, so during a high output swing that node cannot reach VSS. It settles where M8 sinks the junction current, a few tens of millivolts above VSS, and M10 keeps most of its forward bias, so the high swing margin on the schematic stays under 5 mV at every corner (doc/opamp.md).
+M10 sees the largest forward bias in use (0.5 V, when the first-stage output is pulled to VSS), and the command names it with ss_hot as the worst corner. The junction current is the same at tt, ss and ff within 1 percent and rises about 190 times from 0 C to 70 C, so both hot corners carry the largest body current, and ss_hot has the largest ratio because its drain current is the least. At 70 C the 75 nA flow into the first-stage output, which M8 can sink only up to the tail current, so during a high output swing that node cannot reach VSS. It settles where M8 sinks the junction current, a few tens of millivolts above VSS, and M10 keeps most of its forward bias, so the high swing margin on the schematic stays under 5 mV at every corner (doc/opamp.md).
 
 tests/test_analysis_junction.py compares the body current with the BSIM4 junction equation evaluated from the model card (`showmod`) at tt_hot, within 30 percent. Two of its cases stay as listed misses. A 400 um pfet drawn as 80 fingers of 5 um passes 0.21 uA at 0.5 V and 70 C, not the 1.2 uA quoted in design review R6, which holds for one 400 um stripe (that test reproduces 1.24 uA). With zero junction areas the current does not fall to a small fraction, because ngspice gives every zero-area finger a fixed saturation current.
 
 ## Sizing
 
-`python3 -m northresh_cells.analysis size` computes the tail current at ss_cold from the bias diode, the tail's real source-drain voltage and the junction current that the sources of M12, M1 and M13 inject into their shared well (taken from the junction check at ss_cold). It takes the least pair width that carries half of that current within 0.15 V of source-gate voltage at ss_cold, recomputes the tail current with that pair, and repeats until the width settles (18.9 nA of the 20 nA bias, with 11.4 pA of junction current, and a least pair width of 45 um). It then searches pair, fold, mirror and output-sink sizes. M10 is first sized so that its source-gate voltage at its current equals that of the fold diode M2 at tt_cold, which puts the first-stage output at the diode's voltage and removes the systematic offset of the short NMOS mirrors there. The match holds at one corner only, so the width is then moved by up to eight fingers to the one with the least predicted systematic offset over the six corners (24 fingers instead of 31, which took the simulated offset at ff_hot from 1.11 mV to 0.08 mV). The Miller capacitor follows from 35 kHz at tt_cold, rounded to 0.05 pF. Each candidate is evaluated at the six corners (operating point by nested root finding, loop gain from the small-signal matrices, swing with the input overdriven by 0.25 V each way, and offset from the Pelgrom coefficients of the PDK's mismatch model), and the search keeps the candidate with the fewest missed rows. The search asks 16 degrees more phase margin and 8 dB more gain than the specification, because that is how far the model ran ahead of ngspice on trial circuits. The bias devices M12, M1 and M13 have two fingers each, because the catalogue's 1:1:1 mirror of single fingers has no common centroid. The sizes are written to cells/ulv_opamp/sizing.toml, which signoff's rebuilt check compares with a fresh run in every CI build.
+`python3 -m northresh_cells.analysis size` computes the tail current at ss_cold from the bias diode, the tail's real source-drain voltage and the junction current that the sources of M12, M1 and M13 inject into their shared well (taken from the junction check at ss_cold). It takes the least pair width that carries half of that current within 0.19 V of source-gate voltage at ss_cold, recomputes the tail current with that pair, and repeats until the width settles (17.8 nA of the 20 nA bias, with 11.4 pA of junction current, and a least pair width of 75 um). It then searches pair, fold, mirror and output-sink sizes. M10 is first sized so that its source-gate voltage at its current equals that of the fold diode M2 at tt_cold, which puts the first-stage output at the diode's voltage and removes the systematic offset of the NMOS mirrors there. The match holds at one corner only, so the width is then moved by up to eight fingers to the one with the least predicted systematic offset over the six corners. The Miller capacitor follows from 35 kHz at tt_cold, with the model's unity-gain frequency taken down by its 14 percent excess over ngspice there, rounded to 0.05 pF. Each candidate is evaluated at the six corners (operating point by nested root finding, loop gain from the small-signal matrices, swing with the input overdriven by 0.25 V each way, and offset from the Pelgrom coefficients of the PDK's mismatch model). The loop rows are evaluated at +50 mV and -50 mV common mode as well, and the worst of the three counts. The search keeps the candidate with the fewest missed rows, then the least total shortfall, then the best worst margin. It asks 16 degrees more phase margin and 8 dB more gain than the specification, because that is how far the model ran ahead of ngspice on trial circuits. The bias devices M12, M1 and M13 have two fingers each, because the catalogue's 1:1:1 mirror of single fingers has no common centroid. The sizes are written to cells/ulv_opamp/sizing.toml, which signoff's rebuilt check compares with a fresh run in every CI build.
+
+The pair's headroom is scored with the rows. It is the source-drain voltage of M4 in the buffer at 0.45 V and -50 mV common mode, against a target of 3 V_t at every corner, and the script prints it for each corner.
 
 | device | role | type | W (um) | L (um) | fingers |
 |---|---|---|---|---|---|
 | M12 | bias diode | DTMOS pfet | 10 | 4 | 2 |
 | M1 | tail | DTMOS pfet | 10 | 4 | 2 |
-| M4, M5 | input pair | DTMOS pfet | 60 | 0.35 | 12 |
-| M6, M9 | mirror diodes | nfet | 200 | 0.25 | 20 |
-| M7, M8 | mirrors | nfet | 200 | 0.25 | 20 |
+| M4, M5 | input pair | DTMOS pfet | 80 | 0.5 | 16 |
+| M6, M9 | mirror diodes | nfet | 80 | 0.5 | 8 |
+| M7, M8 | mirrors | nfet | 80 | 0.5 | 8 |
 | M2, M3 | fold mirror | DTMOS pfet | 10 | 8 | 2 |
-| M10 | output | DTMOS pfet | 120 | 2 | 24 |
+| M10 | output | DTMOS pfet | 135 | 2 | 27 |
 | M13 | bias leg | DTMOS pfet | 10 | 4 | 2 |
 | M14 | sink diode | nfet | 20 | 1 | 2 |
 | M11 | output sink | nfet | 800 | 1 | 80 |
@@ -74,29 +76,75 @@ IBIAS is 20 nA and the Miller capacitor 1.10 pF. Predicted figures from `python3
 
 | corner | tail (nA) | M10 (nA) | VSG of M4 (mV) | VSD of M4 (mV) | gain (dB) | UGF (kHz) | PM (deg) | IDD (uA) | Vos (mV) | 3 sigma (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_cold | 19.7 | 773 | 61 | 86 | 62.9 | 34.8 | 69.0 | 0.852 | -0.18 | 10.6 |
-| tt_hot | 20.5 | 823 | -93 | 53 | 58.8 | 25.7 | 73.4 | 0.907 | -0.23 | 11.5 |
-| ss_cold | 19.0 | 756 | 138 | 137 | 64.7 | 36.9 | 67.4 | 0.832 | -0.20 | 9.9 |
-| ss_hot | 20.0 | 807 | -7 | 114 | 62.2 | 31.1 | 67.5 | 0.889 | -0.24 | 10.8 |
-| ff_cold | 20.1 | 790 | -17 | 32 | 58.0 | 25.0 | 77.1 | 0.871 | -0.21 | 11.3 |
-| ff_hot | 21.1 | 848 | -157 | 12 | 46.0 | 9.5 | 86.0 | 0.937 | 0.19 | 12.6 |
+| tt_cold | 19.4 | 773 | 119 | 138 | 66.7 | 40.3 | 70.2 | 0.851 | -0.05 | 8.5 |
+| tt_hot | 20.3 | 823 | -27 | 98 | 63.9 | 32.6 | 71.0 | 0.906 | -0.08 | 9.3 |
+| ss_cold | 17.9 | 756 | 184 | 182 | 67.7 | 39.1 | 70.2 | 0.830 | -0.11 | 8.0 |
+| ss_hot | 19.8 | 807 | 48 | 151 | 65.7 | 34.5 | 69.6 | 0.888 | -0.10 | 8.7 |
+| ff_cold | 19.9 | 790 | 49 | 91 | 65.0 | 38.0 | 71.2 | 0.870 | -0.03 | 9.1 |
+| ff_hot | 20.9 | 848 | -104 | 44 | 57.4 | 25.0 | 77.1 | 0.934 | 0.06 | 10.0 |
 
-The predicted swing margins are under 2 mV at every corner. The one predicted miss is the unity-gain frequency at ff_hot (9.5 kHz against 20 kHz). Its cause is headroom. The DTMOS pair's source-gate voltage at a fixed current moves by about 0.3 V from ss_cold to ff_hot, while the NMOS diodes move by about 0.17 V, so at ff_hot the pair keeps only 12 mV of source-drain voltage and works in triode. The rule of the architecture that the pair keeps 3 V_t at ff_hot and 0.45 V is not met, and wider NMOS diodes that would meet it put their pole near the unity-gain frequency. The model is pessimistic there (see below), and ngspice gives 20.5 kHz with an ideal load on the loop and 23.1 kHz on the loop bench of the schematic (doc/opamp.md).
+At +50 mV and -50 mV common mode, and the pair's headroom at 0.45 V and -50 mV, from the same command:
+
+| corner | +50 mV, gain/UGF/PM | -50 mV, gain/UGF/PM | VSD of M4, 0.45 V, -50 mV (mV) | 3 V_t (mV) |
+|---|---|---|---|---|
+| tt_cold | 66.7 / 39.1 / 70.5 | 66.5 / 39.8 / 70.6 | 67.6 | 70.6 |
+| tt_hot | 63.9 / 33.5 / 70.2 | 62.2 / 28.2 / 74.6 | 37.8 | 88.7 |
+| ss_cold | 67.6 / 28.4 / 72.3 | 67.6 / 41.4 / 69.8 | 109.7 | 70.6 |
+| ss_hot | 65.5 / 34.3 / 69.7 | 65.1 / 33.7 / 70.3 | 81.6 | 88.7 |
+| ff_cold | 65.1 / 38.5 / 70.8 | 63.6 / 33.0 / 74.7 | 29.3 | 70.6 |
+| ff_hot | 59.2 / 31.0 / 72.4 | 51.7 / 13.8 / 84.2 | 10.5 | 88.7 |
+
+The one predicted miss is the unity-gain frequency at ff_hot with -50 mV (13.8 kHz). The model is pessimistic there, as it was for the first sizing, and the schematic gives 22.8 kHz (doc/opamp.md). The headroom target is met at ss_cold only.
 
 `python3 -m northresh_cells.analysis size --simulate` runs the same devices in ngspice, as plain PDK fingers with an ideal Miller capacitor, as a buffer at analog ground with the loop broken by 1 GH and 1 F:
 
 | corner | tail (nA) | gain (dB) | UGF (kHz) | PM (deg) | IDD (uA) | Vout - Vin (mV) |
 |---|---|---|---|---|---|---|
-| tt_cold | 19.6 | 58.0 | 30.5 | 56.3 | 0.849 | -0.38 |
-| tt_hot | 20.4 | 56.1 | 27.7 | 57.7 | 0.911 | -0.27 |
-| ss_cold | 18.8 | 56.9 | 29.4 | 54.4 | 0.828 | -0.62 |
-| ss_hot | 19.8 | 53.9 | 28.5 | 52.8 | 0.879 | -0.71 |
-| ff_cold | 20.1 | 55.7 | 26.0 | 64.8 | 0.870 | -0.28 |
-| ff_hot | 21.2 | 50.7 | 20.5 | 70.5 | 0.952 | 0.08 |
+| tt_cold | 19.2 | 61.8 | 35.6 | 59.7 | 0.848 | -0.15 |
+| tt_hot | 20.3 | 59.9 | 32.3 | 59.8 | 0.909 | -0.09 |
+| ss_cold | 17.3 | 60.1 | 31.7 | 60.4 | 0.826 | -0.36 |
+| ss_hot | 19.6 | 56.8 | 31.4 | 58.5 | 0.878 | -0.31 |
+| ff_cold | 19.9 | 61.7 | 36.2 | 61.2 | 0.870 | -0.06 |
+| ff_hot | 21.1 | 56.7 | 29.9 | 65.0 | 0.949 | 0.05 |
 
-On these devices ngspice meets the gain, unity-gain frequency, phase margin and supply rows at every corner, with thin margins on the phase margin at ss_hot (2.8 degrees) and the unity-gain frequency at ff_hot (0.5 kHz). The hand model runs 2 to 8 dB high in gain (4.7 dB low at ff_hot), 12 to 16 degrees high in phase margin and within 26 percent in unity-gain frequency except at ff_hot, where it predicts less than half. The offset under mismatch, the swing and the extracted layout are not simulated here.
+The hand model runs 0.7 to 7.6 dB high in gain, 10 to 12 degrees high in phase margin, and 13 percent high in unity-gain frequency at tt_cold, falling to 16 percent low at ff_hot. tests/test_analysis_sizing.py holds the comparison at tt_cold and ss_cold. The tail current at ss_cold and the supply current agree within 15 percent, and the unity-gain frequency and phase margin within 25 percent. The DC gain (66.7 dB predicted, 61.8 dB simulated) misses its 3.5 dB tolerance and stays as a listed miss, because the drain term under-predicts the output conductance of the short devices (the pfet gds case of tests/test_analysis_fits.py is a listed miss for the same reason).
 
-tests/test_analysis_sizing.py holds the comparison at tt_cold and ss_cold. The tail current at ss_cold and the supply current agree within 15 percent, and the unity-gain frequency and phase margin within 25 percent. The DC gain (62.9 dB predicted, 58.0 dB simulated) misses its 3.5 dB tolerance and stays as a listed miss, because the drain term under-predicts the output conductance of the short devices (the pfet gds case of tests/test_analysis_fits.py is a listed miss for the same reason).
+## Poles
+
+`python3 -m northresh_cells.analysis poles` takes the poles of the op-amp as the generalized eigenvalues of the hand model's conductance and capacitance matrices, and names each pole by the node whose added capacitance (10 fF) moves it most. With `--simulate` the same matrices are fitted to ngspice on the schematic netlist: the loop is broken by 1 GH and 1 F, 1 A of AC current is put into each node in turn, the admittance matrix is fitted as G + jwC from 1 kHz to 1 MHz, and the 10 fF is added in the netlist to name the simulated poles the same way. ngspice's pz analysis did not converge on this circuit (iteration limit on kit fingers, no result in 15 minutes on the schematic). The fitted poles and zeros give the simulated phase margin within 0.1 degree. `--mim low` scales the Miller capacitor by 0.872, the ratio of one kit unit at the low and nominal MIM settings (159.13 fF against 182.41 fF for 9.4 um).
+
+Poles from `python3 -m northresh_cells.analysis poles --simulate`, hand / ngspice. The dominant pole is in Hz, gm10/Cc in MHz and the rest in kHz. The last row adds `--mim low --corner ss_hot`.
+
+| corner | dominant o1 | b14 | d4 | d5 | output | tail | d2 | ibias | gm10/Cc | UGF (kHz) | PM (deg) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_cold | 18.9 / 32.0 | 60.6 / 31.7 | 217 / 141 | 233 / 165 | 381 / 286 | 798 / 1449 | 915 / 354 | 3086 / 844 | 3.84 / 2.64 | 40.3 / 35.7 | 70.2 / 59.8 |
+| tt_hot | 21.1 / 36.5 | 49.0 / 27.0 | 179 / 123 | 205 / 148 | 305 / 261 | 660 / 1285 | 799 / 306 | 2326 / 679 | 3.07 / 2.47 | 32.6 / 32.6 | 71.0 / 59.8 |
+| ss_cold | 16.4 / 34.3 | 60.1 / 31.6 | 202 / 126 | 215 / 147 | 400 / 274 | 846 / 1311 | 868 / 305 | 3299 / 771 | 4.04 / 2.61 | 39.1 / 31.8 | 70.2 / 60.4 |
+| ss_hot | 18.2 / 50.7 | 48.7 / 26.8 | 177 / 116 | 192 / 136 | 319 / 249 | 660 / 1112 | 793 / 277 | 2468 / 634 | 3.21 / 2.42 | 34.5 / 32.0 | 69.6 / 58.3 |
+| ff_cold | 21.7 / 32.8 | 61.1 / 31.8 | 219 / 150 | 243 / 181 | 359 / 297 | 767 / 1674 | 898 / 394 | 2835 / 909 | 3.61 / 2.67 | 38.0 / 36.4 | 71.2 / 61.2 |
+| ff_hot | 34.0 / 47.4 | 49.9 / 27.7 | 279 / 131 | 173 / 179 | 298 / 281 | 907 / 1676 | 829 / 343 | 2244 / 732 | 2.98 / 2.56 | 25.0 / 30.0 | 77.1 / 65.0 |
+| ss_hot, MIM low | 20.7 / 57.4 | 48.7 / 26.7 | 177 / 116 | 192 / 135 | 313 / 244 | 660 / 1112 | 793 / 276 | 2468 / 634 | 3.65 / 2.72 | 38.9 / 35.6 | 67.0 / 55.0 |
+
+The UGF and phase margin in this table are those of the broken loop with an ideal INN, which is what the hand model computes. The hand model places the dominant pole 1.5 to 2.8 times too low, because its drain term under-predicts the output conductance at o1 (5.9 nS against 12.1 nS at ss_hot). It places the mirror poles 1.4 to 2.9 times too high, because the capacitance fixture holds almost no gate overlap (about 1e-18 F/um against about 0.25 fF/um of gate-drain coupling in ngspice) and its values come from one bias point, which leaves out the forward-biased DTMOS junctions (63 fF at d2 against 175 fF). The two mirror poles at d4 and d5 are nearly equal in the hand model and share both nodes, while ngspice keeps them apart. tests/test_analysis_poles.py compares every named pole and gm10/Cc at ss_hot and ff_hot within 30 percent. It catches a doubled pole, the d4 pole reported as d5's and capacitance moved from one node to another, and seven figures stay as listed misses (the dominant pole, d4, d5, d2 and gm10/Cc at ss_hot, and d4 and d2 at ff_hot).
+
+At ss_hot with the MIM low the pole that sets the phase margin is the NMOS mirror pole at d5 (135 kHz in ngspice), which takes 14.7 degrees at 35.6 kHz. The output pole takes 8.3 degrees, the fold mirror pole at d2 7.3 degrees, and the bias and sink diodes about 3 degrees each. The d4 pole is nearly cancelled by a zero at 121 kHz, and the pole of the sink mirror's gate at 26.7 kHz by a zero at 29.8 kHz.
+
+## Headroom against common mode and supply
+
+The first sizing (pair 60/0.35 um, NMOS mirrors 200/0.25 um, 0.15 V of pair source-gate voltage at ss_cold) met every row at analog ground, but at ff_hot the pair kept 12 mV of source-drain voltage in the model and about 27 mV in ngspice. With -50 mV common mode or a 0.45 V supply it went into deep triode, where its own output conductance loads the mirror diodes, and the loop bench gave 11.1 kHz and 44.0 dB at ff_hot with -50 mV. The source-drain voltage of M4 in the buffer is
+
+    V_SD4 = V_CM + V_SG4 + VDD/2 - V_GS6
+
+and the tail keeps VDD/2 - V_CM - V_SG4. Both share V_SG4, which falls by about 0.29 V from ss_cold to ff_hot at the pair's current, while V_GS6 falls by about 0.15 V (predicted figures above). With 0.5 V of supply the tail at ss_cold with +50 mV and the pair at ff_hot with -50 mV together held 55 to 80 mV in ngspice on every sizing tried (29 mV and 27 mV on the present one), so the 3 V_t rule of the architecture (71 mV at 0 C and 89 mV at 70 C, 160 mV in all) cannot be met at both ends by sizing the pair alone. Three changes were tried with ngspice on flat netlists of kit fingers (ideal Miller capacitor scaled by the MIM's corner setting), over the six corners at analog ground and at +-50 mV and the four crossings:
+
+| attempt | worst UGF (kHz) | worst PM (deg) | finding |
+|---|---|---|---|
+| first sizing | 9.8 at ff_hot, -50 mV | 49.1 at ss_hot, MIM low | pair in triode at ff_hot |
+| DTMOS NMOS mirrors (body on the gate), first sizing otherwise | 15.0 at ff_hot, -50 mV | 42.5 at ss_hot, MIM low | V_GS6 falls only 15 mV at ff_hot, and the mirror nodes slow down |
+| pair 120/1 um | 14.8 at ss_cold, +50 mV | 39.6 at ss_hot, MIM low | the pair's higher threshold starves the tail at ss_cold |
+| pair 80/0.5 um, mirrors 80/0.5 um, 1.10 pF (the sizing above) | 21.8 at ss_cold, +50 mV | 55.2 at ss_hot, MIM low | both ends met; the pair at ff_hot with 0.45 V and -50 mV keeps 16 mV |
+
+The pair at 0.5 um sits about 50 mV higher than at 0.35 um for the same current, which moves the window of its source-gate voltage up. That takes room from the tail at ss_cold (its budget in the sizing rose from 0.15 V to 0.19 V) and gives it to the pair at ff_hot. Narrower NMOS mirrors at 0.5 um keep their pole clear of the unity-gain frequency. A 100 um mirror took 3.5 degrees more phase margin than an 80 um one at ss_hot with the MIM low, which the fitted capacitances do not show, so the search holds the mirror to 60 or 80 um. The worst case of all, ff_hot with 0.45 V and -50 mV, keeps 16 mV on the schematic and misses the 3 V_t target. It is listed with that figure in doc/opamp.md.
 
 ## Inverter output stage
 
@@ -104,10 +152,10 @@ The reference paper drives M10 and M11 together from the first-stage output. `py
 
 | M11 fingers | M10 current ss_cold (nA) | M10 current ff_hot (nA) | PM ss_cold (deg) | UGF ss_cold (kHz) | IDD ff_hot (uA) |
 |---|---|---|---|---|---|
-| 2 | 6.2 | 990 | 4.5 | 14.7 | 1.06 |
-| 8 | 13.2 | 1984 | 14.3 | 19.5 | 2.05 |
-| 32 | 27.9 | 3975 | 22.3 | 23.2 | 4.04 |
-| 128 | 59.2 | 7966 | 24.9 | 23.0 | 8.03 |
-| product (M11 on M14) | 756 | 848 | 67.4 | 36.9 | 0.94 |
+| 2 | 6.6 | 1050 | 5.0 | 15.6 | 1.12 |
+| 8 | 13.9 | 2104 | 15.7 | 20.7 | 2.17 |
+| 32 | 29.5 | 4217 | 24.4 | 24.5 | 4.28 |
+| 128 | 62.5 | 8452 | 27.0 | 24.3 | 8.52 |
+| product (M11 on M14) | 756 | 848 | 70.2 | 39.1 | 0.93 |
 
 The inverter's quiescent current is set by the process alone and spreads about 150 times from ss_cold to ff_hot. No width keeps the phase margin at ss_cold, and from 8 fingers up the supply current at ff_hot breaks 2 uA. With M11 mirrored from its own leg M13 and M14, the output current is a fixed multiple of IBIAS (756 to 848 nA over the corners). ngspice on the schematic agrees (doc/opamp.md).

@@ -76,13 +76,13 @@ The areas are signoff's CELL.area_um2 figures from `signoff run signoff/primitiv
 | dtmos_pfet_w20_l1_f4 | 20/1 um, 4 fingers | | 111.1 |
 | dtmos_nfet_w4_l2_f2 | 4/2 um, 2 fingers | | 155.1 |
 | dtmos_nfet_w20_l1_f4 | 20/1 um, 4 fingers | | 211.4 |
-| dtmos_pfet_w120_l2_f24 | 120/2 um, 24 fingers | op-amp M10 | 691.9 |
+| dtmos_pfet_w135_l2_f27 | 135/2 um, 27 fingers | op-amp M10 | 772.7 |
 | guard_ring_p_w5_h5 | 5 x 5 um box | | 34.0 |
 | diff_pair_dp_w8_l1_f4 | 2 x 8/1 um, 4 fingers each | | 299.5 |
-| diff_pair_dp_w60_l0p35_f12 | 2 x 60/0.35 um, 12 fingers each | op-amp M4, M5 | 474.4 |
+| diff_pair_dp_w80_l0p5_f16 | 2 x 80/0.5 um, 16 fingers each | op-amp M4, M5 | 610.6 |
 | current_mirror_n_w4_l2_f2_r2_o1 | 1:2, 4/2 um reference | mirror_ratio row | 128.0 |
 | current_mirror_n_w5_l1_f1_r4_o1 | 1:4, 5/1 um reference | | 128.7 |
-| current_mirror_n_w200_l0p25_f20_r1_o1 | 1:1, 200/0.25 um | op-amp M6, M7 and M9, M8 | 490.0 |
+| current_mirror_n_w80_l0p5_f8_r1_o1 | 1:1, 80/0.5 um | op-amp M6, M7 and M9, M8 | 289.8 |
 | current_mirror_n_w20_l1_f2_r40_o1 | 1:40, 20/1 um reference | op-amp M14, M11 | 1805.7 |
 | current_mirror_dp_w10_l8_f2_r1_o1 | 1:1 DTMOS, 10/8 um | op-amp M2, M3 | 587.3 |
 | current_mirror_dp_w10_l4_f2_r1_o2 | 1:1:1 DTMOS, 10/4 um | op-amp M12, M1, M13 | 475.1 |
@@ -113,6 +113,6 @@ The benches are typed out from the catalogue by `python3 -m northresh_cells benc
 | mirror | 20 nA into REF of the 1:2 nfet mirror, OUT1 held at the reference's drain voltage by an ideal follower | ratio_error_pct, magnitude | 3.8e-9 % (tt_cold) | at most 1 % |
 | mim | each catalogue array against its active unit count times one PDK unit of the same size in the same deck | cap_error_pct, magnitude | 1.54 to 2.63 % (worst ff_cold) | at most 10 % |
 | mirror_mc | the mirror bench under mismatch, 30 samples at tt_cold | ratio_error_pct, signed | -23.3 to +27.4 % (3 sigma about the mean) | stretch |
-| pair_mc | the 8/1 um DTMOS pair from a 20 nA tail into two equal ideal current sinks, the gates moved apart about analog ground by a gain of 1000 on the drain difference until the currents balance | vos_mv, V(GB) - V(GA), signed | -8.08 to +7.81 mV (3 sigma about the mean) | stretch |
+| pair_mc | the op-amp's input pair (2 x 80/0.5 um) from a 20 nA tail into two equal ideal current sinks, the gates moved apart about analog ground by a gain of 1000 on the drain difference until the currents balance | vos_mv, V(GB) - V(GA), signed | -5.76 to +5.90 mV (3 sigma about the mean) | stretch |
 
 Identical fingers at matched drain voltages mirror exactly, so the systematic error is at the solver's resolution. The mismatch spread of the 1:2 mirror is large because its reference has 8 um2 of gate at 20 nA in weak inversion. The MIM bench on the schematic matches the plate area times 2 fF/um2 plus the perimeter times 0.15 fF/um from the PDK's model file within 0.1 percent (tests/test_mim.py). One unit miscounted moves a 16-unit array by 6.7 percent, inside the 10 percent row, so the row catches a miscount of one unit only in arrays of 10 units or fewer (a listed miss of tests/test_mim.py).

@@ -5,13 +5,13 @@ CI time is planned in ngspice runs, because every run pays for loading the PDK's
 | configuration | benches at six corners | mismatch samples | runs |
 |---|---|---|---|
 | primitives | dtmos_p, dtmos_n, mirror, mim: 4 x 6 = 24 | mirror_mc and pair_mc, 30 each at tt_cold: 60 | 84 |
-| opamp | loop, supply, swing, cmrr, psrr: 5 x 6 = 30, and the own rows' 3 (loop at ss_cold with +50 mV and -50 mV common mode, startup at ff_hot) | offset, 30 at each of six corners, shared by offset and offset_neg: 180 | 213 |
+| opamp | loop, supply, swing, cmrr, psrr: 5 x 6 = 30, and the own rows' 13 (loop at six corners with +50 mV and -50 mV common mode, startup at ff_hot) | offset, 30 at each of six corners, shared by offset and offset_neg: 180 | 223 |
 | comparator | ct_step, ct_hyst, latch_step, latch_kick, latch_nvt_step, latch_nvt_kick: 6 x 6 = 36 | ct_offset, latch_offset, latch_nvt_offset, 30 each at tt_cold: 90 | 126 |
 | multiplier | mult: 1 x 6 = 6 | none | 6 |
 | memristor | loop_2k, loop_8k, loops, supply: 4 x 6 = 24 | pinch rows on loop_2k and loop_8k, 30 each at tt_cold: 60 | 84 |
-| all | | | 513 |
+| all | | | 523 |
 
-The offset cross-check, tests/test_offset_crosscheck.py, runs the offset bench, the offset_sweep bench and a copy of the sweep with a planted sign swap on the first three seeds at tt_cold, which adds 9 runs outside signoff. tests/test_opamp_hand.py and tests/test_opamp_startup.py add 4 more. Faults add the runs of the rows that they name.
+The offset cross-check, tests/test_offset_crosscheck.py, runs the offset bench, the offset_sweep bench and a copy of the sweep with a planted sign swap on the first three seeds at tt_cold, which adds 9 runs outside signoff. tests/test_opamp_hand.py adds 3 more and tests/test_opamp_headroom.py 2, and `make crossings` (outside CI) runs the loop, supply, swing and startup benches at four crossing corners. Faults add the runs of the rows that they name.
 
 ## Time per run
 
@@ -26,6 +26,6 @@ The time was measured on the DTMOS benches, whose deck is one operating point, s
 
 signoff's decks include the model files of one corner directly and load ten to twenty times faster than a deck that reads the combined library with `.lib`.
 
-At 0.4 s a run, the 513 runs take about 3.5 minutes one after another before the longer transient and AC analyses are counted. The configurations run at once under `make -j` (one signoff run each, on a machine with 8 cores here), so the op-amp's runs set the wall time.
+At 0.4 s a run, the 523 runs take about 3.5 minutes one after another before the longer transient and AC analyses are counted. The configurations run at once under `make -j` (one signoff run each, on a machine with 8 cores here), so the op-amp's runs set the wall time.
 
-One run of each op-amp bench at tt_cold, timed with `ngspice -b run.sp` in signoff's run folder three times on the schematic netlist, takes 0.50 to 0.77 s for loop, supply, offset, cmrr and psrr, 1.5 to 1.6 s for swing and startup and 3.1 to 3.3 s for offset_sweep. The op-amp's 213 runs take about 120 s one after another, and `signoff run -j 4 signoff/opamp.toml` took 40 to 44 s.
+One run of each op-amp bench at tt_cold, timed with `ngspice -b run.sp` in signoff's run folder three times on the schematic netlist, takes 0.50 to 0.77 s for loop, supply, offset, cmrr and psrr, 1.5 to 1.6 s for swing and startup and 3.1 to 3.3 s for offset_sweep. The op-amp's 223 runs on the present sizing took 30 s under `signoff run -j 4 -v signoff/opamp.toml`.
