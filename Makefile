@@ -26,6 +26,7 @@ $(PRIMITIVES)/%.mag: $(PRIMITIVES)/%.tcl
 	@test -s $@
 
 BENCHES := $(addprefix build/benches/primitives/,dtmos_p.sp dtmos_n.sp mirror.sp mirror_mc.sp mim.sp pair_mc.sp)
+BENCHES += $(patsubst current_mirror_%,build/benches/primitives/ratio_%.sp,$(filter current_mirror_%,$(CELLS)))
 
 benches: $(BENCHES)
 
@@ -56,7 +57,17 @@ build/analysis/sizing.toml: $(ANALYSIS) $(FIXTURES)
 
 # the op-amp's schematic typed out again beside the committed one, and its netlist from xschem with the
 # primitives' subcircuits after it; xschem can exit without a netlist where HOME has no .xschem folder
-opamp: build/opamp/ulv_opamp.sch build/opamp/ulv_opamp.spice
+opamp: build/opamp/ulv_opamp.sch build/opamp/ulv_opamp.spice build/opamp/ulv_opamp.mag
+
+# the layout places the catalogue cells of the schematic and routes them; magic writes .mag and .gds
+build/opamp/ulv_opamp.tcl: cells/ulv_opamp/layout.py cells/ulv_opamp/schematic.py cells/ulv_opamp/sizing.toml $(CATALOGUE) $(SOURCES)
+	@mkdir -p $(@D)
+	$(PYTHON) cells/ulv_opamp/layout.py $@ $(PRIMITIVES)
+
+build/opamp/ulv_opamp.mag: build/opamp/ulv_opamp.tcl primitives
+	cd build/opamp && magic -dnull -noconsole -rcfile $(MAGICRC) ulv_opamp.tcl > ulv_opamp.magic.log 2>&1 < /dev/null
+	@grep -q "Generating output for cell ulv_opamp" build/opamp/ulv_opamp.magic.log || { cat build/opamp/ulv_opamp.magic.log; exit 1; }
+	@test -s $@
 
 build/opamp/ulv_opamp.sch: cells/ulv_opamp/schematic.py cells/ulv_opamp/sizing.toml $(CATALOGUE) $(SOURCES)
 	@mkdir -p $(@D)

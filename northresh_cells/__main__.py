@@ -5,7 +5,7 @@ from pathlib import Path
 from . import benches, catalogue
 from .primitives import build
 from .primitives.mim import mim_bench
-from .primitives.mirror import mirror_bench, mirror_mc_bench
+from .primitives.mirror import mirror_bench, mirror_mc_bench, ratio_benches
 from .primitives.pair import pair_mc
 
 
@@ -47,6 +47,8 @@ def main(argv=None):
                 (folder / f"dtmos_{flavour}.sp").write_text(benches.current_gain(names, flavour))
             (folder / "mirror.sp").write_text(mirror_bench(names))
             (folder / "mirror_mc.sp").write_text(mirror_mc_bench(names))
+            for bench, deck in ratio_benches(names).items():
+                (folder / f"{bench}.sp").write_text(deck)
             (folder / "mim.sp").write_text(mim_bench(names))
             (folder / "pair_mc.sp").write_text(pair_mc(names))
         elif arguments.command == "symbols":

@@ -3,12 +3,24 @@
 import re
 from collections import defaultdict
 
-PARAMETER = re.compile(r"^([a-z_]+)=([-+0-9.eE]+)$")
+PARAMETER = re.compile(r"^([a-z_]+)=([-+0-9.e]+(?:meg|[tgkmunpf])?)$")
 MOSFETS = ("sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_lvt")
 
 
 class NetlistError(ValueError):
     pass
+
+
+# SPICE scale suffixes; Magic writes large perimeters as 1.477k
+SCALES = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def number_of(text):
+    """A SPICE number with an optional scale suffix, such as 1.477k or 0.5u."""
+    for suffix, scale in SCALES.items():
+        if text.endswith(suffix):
+            return float(text[:-len(suffix)]) * scale
+    return float(text)
 
 
 def transistors(text, where="netlist"):
@@ -33,7 +45,7 @@ def transistors(text, where="netlist"):
             if not match:
                 raise NetlistError(f"{where} line {number}: cannot read '{word}'")
             try:
-                values[match.group(1)] = float(match.group(2))
+                values[match.group(1)] = number_of(match.group(2))
             except ValueError:
                 raise NetlistError(f"{where} line {number}: cannot read '{word}'") from None
         found.append((tuple(words[1:5]), words[5], values))
@@ -77,3 +89,31 @@ def _joined(text):
         elif line and not line.startswith("*"):
             lines.append((number, line))
     return lines
+
+
+def net_capacitance(text, net, to=None, where="netlist"):
+    """Capacitance in F of every capacitor on a net of an extracted netlist, or only of those to the net to.
+
+    Magic names the pieces of a net NET__something, so a node belongs to the net before its first '__'."""
+    total, seen = 0.0, False
+    for number, line in _joined(text):
+        words = line.split()
+        if not words or words[0][0] not in "cC":
+            continue
+        if len(words) < 4:
+            raise NetlistError(f"{where} line {number}: a capacitor needs two nodes and a value: {line}")
+        first, second = (word.split("__")[0] for word in words[1:3])
+        if net not in (first, second) or first == second:
+            continue
+        other = second if first == net else first
+        if to is not None and other != to:
+            continue
+        try:
+            value = number_of(words[3].lower())
+        except ValueError:
+            raise NetlistError(f"{where} line {number}: cannot read the value '{words[3]}'") from None
+        total += value
+        seen = True
+    if not seen:
+        raise NetlistError(f"{where} holds no capacitor on {net}" + (f" to {to}" if to else ""))
+    return total

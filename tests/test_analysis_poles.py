@@ -18,13 +18,15 @@ CORNERS = ("ss_hot", "ff_hot")
 # DTMOS junctions at the bias diode and the fold diode. Its drain term under-predicts the output
 # conductance at o1, which puts the dominant pole low, and M10's current law overstates gm10.
 LISTED = {
-    ("ss_hot", "o1"): "dominant pole 18.2 Hz against 50.7 Hz",
-    ("ss_hot", "d4"): "d4 pole 177 kHz against 116 kHz",
-    ("ss_hot", "d5"): "d5 pole 192 kHz against 136 kHz",
-    ("ss_hot", "d2"): "d2 pole 793 kHz against 277 kHz",
-    ("ss_hot", poles.ZERO): "gm10/Cc 3.21 MHz against 2.42 MHz",
+    ("ss_hot", "o1"): "dominant pole 18.5 Hz against 61.2 Hz",
+    ("ss_hot", "d4"): "d4 pole 177 kHz against 115 kHz",
+    ("ss_hot", "d5"): "d5 pole 192 kHz against 138 kHz",
+    ("ss_hot", "out"): "output pole 444 kHz against 333 kHz",
+    ("ss_hot", "d2"): "d2 pole 794 kHz against 270 kHz",
+    ("ss_hot", poles.ZERO): "gm10/Cc 4.88 MHz against 3.52 MHz",
+    ("ff_hot", "o1"): "dominant pole 34.8 Hz against 50.4 Hz",
     ("ff_hot", "d4"): "d4 pole 279 kHz against 131 kHz",
-    ("ff_hot", "d2"): "d2 pole 829 kHz against 343 kHz",
+    ("ff_hot", "d2"): "d2 pole 830 kHz against 345 kHz",
 }
 NAMES = (*poles.COMPARED, poles.ZERO)
 CASES = [(corner, name) for corner in CORNERS for name in NAMES]
@@ -129,7 +131,7 @@ def test_d4_pole_reported_as_d5s_is_caught(monkeypatch, model, design, simulated
 
 @pytest.mark.parametrize("source, target, case", [
     ("d5", "d4", ("ff_hot", "d5")),
-    ("out", "o1", ("ff_hot", "o1")),
+    ("out", "o1", ("ff_hot", "out")),
 ])
 def test_capacitance_stamped_on_another_node_is_caught(monkeypatch, model, design, simulated, source, target, case):
     original = opamp.Circuit.small_signal

@@ -15,6 +15,15 @@ CASES = ROOT / "tests" / "cases" / "centroid"
 MATCHED = [name for name in catalogue.names(ROOT / "signoff" / "primitives.toml")
            if name.startswith(("diff_pair_", "current_mirror_"))]
 
+# mirrors folded into rows or with outputs of unequal ratio, which the catalogue does not list
+FOLDED = [
+    "current_mirror_n_w20_l1_f2_r60_o1_y2",
+    "current_mirror_n_w6_l1_f3_r2_o1_y3",
+    "current_mirror_n_w4_l2_f4_r2x1_o2_y2",
+    "current_mirror_dp_w10_l4_f4_r1_o2_y2",
+    "current_mirror_dp_w10_l4_f2_r1x0p5_o2",
+]
+
 
 def cell(points, matched=(("A", "B"),)):
     return Cell("test_cell", [], None, "", "test", dict(points), [list(group) for group in matched])
@@ -64,6 +73,21 @@ def test_catalogue_pairs_and_mirrors_are_common_centroid(name):
     assert centroid.misses(build(name)) == []
 
 
+@pytest.mark.parametrize("name", FOLDED)
+def test_folded_and_unequal_mirrors_are_common_centroid_in_every_row(name):
+    cell = build(name)
+    rows = int(name.rsplit("_y", 1)[1]) if "_y" in name else 1
+    assert len(cell.matched) == (rows + 1 if rows > 1 else 1)
+    assert centroid.misses(cell) == []
+
+
+def test_folded_mirror_passes_from_the_command_line():
+    result = subprocess.run([sys.executable, "-m", "northresh_cells.checks.centroid", FOLDED[0]], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.strip() == f"{FOLDED[0]}: centroids coincide"
+
+
 # planted off-centre fingers, each a patch to a copy of the package
 
 PLANTED = sorted(CASES.glob("*.patch"))
@@ -82,6 +106,8 @@ def test_off_centre_finger_fails(tmp_path, patch):
                             capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(tmp_path)})
     assert result.returncode == 1, result.stdout + result.stderr
     assert "apart" in result.stdout
+    if "_y" in name:
+        assert "_row" in result.stdout
 
 
 def test_every_matched_generator_has_a_planted_case():

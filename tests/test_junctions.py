@@ -75,3 +75,15 @@ def test_netlist_without_transistor_or_subcircuit_fails():
         junction_totals(".subckt cell A\n.ends\n")
     with pytest.raises(NetlistError, match="no .subckt"):
         junction_totals("")
+
+
+@pytest.mark.parametrize("text, value", [("1.477k", 1477.0), ("2.5u", 2.5e-6), ("3meg", 3e6), ("4e-1", 0.4)])
+def test_scale_suffix_is_read(text, value):
+    totals = junction_totals(SUBCIRCUIT.replace("ps=5 ", f"ps={text} "))
+    assert totals["S"][1] == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["1.477kk", "1.4x", "k"])
+def test_garbled_suffix_fails(text):
+    with pytest.raises(NetlistError, match="cannot read"):
+        junction_totals(SUBCIRCUIT.replace("ps=5 ", f"ps={text} "))

@@ -1,4 +1,4 @@
-dtmos_p dtmos_pfet_w4_l2_f2 dtmos_pfet_w20_l1_f4 dtmos_pfet_w135_l2_f27 against the same pfet with its body at the source
+dtmos_p dtmos_pfet_w4_l2_f2 dtmos_pfet_w20_l1_f4 dtmos_pfet_w205_l2_f41 against the same pfet with its body at the source
 * written by northresh_cells.benches from the catalogue in signoff/primitives.toml
 vvdd vdd 0 {vdd/2}
 vvss vss 0 {-vdd/2}
@@ -21,10 +21,10 @@ xref2_2 ref2 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 as=1.375 ad=1.375 
 xref2_3 ref2 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 as=1.375 ad=1.375 ps=5.55 pd=5.55
 xref2_4 ref2 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 as=2.75 ad=1.375 ps=11.1 pd=5.55
 
-* dtmos_pfet_w135_l2_f27
+* dtmos_pfet_w205_l2_f41
 vdut3 drain dut3 0
 vref3 drain ref3 0
-xdut3 dut3 gate vdd vss dtmos_pfet_w135_l2_f27
+xdut3 dut3 gate vdd vss dtmos_pfet_w205_l2_f41
 xref3_1 ref3 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=2.75 ad=1.375 ps=11.1 pd=5.55
 xref3_2 ref3 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.375 ad=1.375 ps=5.55 pd=5.55
 xref3_3 ref3 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.375 ad=1.375 ps=5.55 pd=5.55
@@ -51,7 +51,21 @@ xref3_23 ref3 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.375 ad=1.375
 xref3_24 ref3 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.375 ad=1.375 ps=5.55 pd=5.55
 xref3_25 ref3 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.375 ad=1.375 ps=5.55 pd=5.55
 xref3_26 ref3 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.375 ad=1.375 ps=5.55 pd=5.55
-xref3_27 ref3 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.375 ad=2.75 ps=5.55 pd=11.1
+xref3_27 ref3 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.375 ad=1.375 ps=5.55 pd=5.55
+xref3_28 ref3 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.375 ad=1.375 ps=5.55 pd=5.55
+xref3_29 ref3 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.375 ad=1.375 ps=5.55 pd=5.55
+xref3_30 ref3 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.375 ad=1.375 ps=5.55 pd=5.55
+xref3_31 ref3 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.375 ad=1.375 ps=5.55 pd=5.55
+xref3_32 ref3 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.375 ad=1.375 ps=5.55 pd=5.55
+xref3_33 ref3 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.375 ad=1.375 ps=5.55 pd=5.55
+xref3_34 ref3 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.375 ad=1.375 ps=5.55 pd=5.55
+xref3_35 ref3 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.375 ad=1.375 ps=5.55 pd=5.55
+xref3_36 ref3 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.375 ad=1.375 ps=5.55 pd=5.55
+xref3_37 ref3 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.375 ad=1.375 ps=5.55 pd=5.55
+xref3_38 ref3 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.375 ad=1.375 ps=5.55 pd=5.55
+xref3_39 ref3 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.375 ad=1.375 ps=5.55 pd=5.55
+xref3_40 ref3 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.375 ad=1.375 ps=5.55 pd=5.55
+xref3_41 ref3 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.375 ad=2.75 ps=5.55 pd=11.1
 
 .control
 op

@@ -1,5 +1,6 @@
 """Types out the xschem schematic of ulv_opamp from its sizing table and the library's catalogue cells."""
 
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -11,6 +12,7 @@ from northresh_cells.xschem import HALF_WIDTH, PITCH, on_right
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+DEVICES = [f"M{number}" for number in range(1, 15)]
 PORTS = [("INP", "ipin"), ("INN", "ipin"), ("OUT", "opin"), ("IBIAS", "iopin"), ("VDD", "iopin"), ("VSS", "iopin")]
 
 # cap_mim_m3_1 from the PDK's model file: 2 fF/um2 of plate and 0.15 fF/um of edge
@@ -21,6 +23,14 @@ MIM_EDGE = 0.15e-15
 def mirror_name(flavour, reference, output, outputs):
     return sizes.name(f"current_mirror_{flavour}", w=reference["w"], l=reference["length"], f=reference["fingers"],
                       r=output["w"] / reference["w"], o=outputs)
+
+
+def folded(name, names):
+    """The catalogue cell of a mirror's sizes, in one row or folded into rows (a trailing _yN)."""
+    found = [listed for listed in names if listed == name or re.fullmatch(re.escape(name) + r"_y[0-9]+", listed)]
+    if len(found) > 1:
+        raise ValueError(f"the catalogue lists {', '.join(found)} for one mirror")
+    return found[0] if found else name
 
 
 def device_name(generator, row):
@@ -55,6 +65,9 @@ def miller_cell(names, farads, tolerance=0.02):
 def instances(sizing, names):
     """(instance, cell, {port: net}) of every primitive, from the sizing table's devices."""
     devices = {row["name"]: row for row in sizing["device"]}
+    missing = [name for name in DEVICES if name not in devices]
+    if missing:
+        raise ValueError(f"the sizing table lacks {', '.join(missing)}")
     m12, m1, m13 = devices["M12"], devices["M1"], devices["M13"]
     if not m12["w"] == m1["w"] == m13["w"]:
         raise ValueError("the bias mirror's three devices differ in width")
@@ -66,7 +79,8 @@ def instances(sizing, names):
         ("XLOADB", mirror_name("n", devices["M9"], devices["M8"], 1), {"REF": "d5", "OUT1": "o1", "S": "VSS"}),
         ("XFOLD", mirror_name("dp", devices["M2"], devices["M3"], 1), {"REF": "d2", "OUT1": "o1", "S": "VDD"}),
         ("XOUT", device_name("dtmos_pfet", devices["M10"]), {"D": "OUT", "G": "o1", "S": "VDD"}),
-        ("XSINK", mirror_name("n", devices["M14"], devices["M11"], 1), {"REF": "b14", "OUT1": "OUT", "S": "VSS"}),
+        ("XSINK", folded(mirror_name("n", devices["M14"], devices["M11"], 1), names),
+         {"REF": "b14", "OUT1": "OUT", "S": "VSS"}),
         ("XMILLER", miller_cell(names, sizing["cc_pf"] * 1e-12), {"TOP": "o1", "BOT": "OUT"}),
     ]
     missing = [cell for _, cell, _ in rows if cell not in names]

@@ -39,16 +39,16 @@ C {lab_pin.sym} -60 800 0 0 {name=l_xfold_ref lab=d2}
 C {lab_pin.sym} -60 820 0 0 {name=l_xfold_out1 lab=o1}
 C {lab_pin.sym} 60 800 0 1 {name=l_xfold_s lab=VDD}
 C {lab_pin.sym} 60 820 0 1 {name=l_xfold_vss lab=VSS}
-C {dtmos_pfet_w135_l2_f27.sym} 0 1000 0 0 {name=XOUT}
+C {dtmos_pfet_w205_l2_f41.sym} 0 1000 0 0 {name=XOUT}
 C {lab_pin.sym} -60 1000 0 0 {name=l_xout_d lab=OUT}
 C {lab_pin.sym} -60 1020 0 0 {name=l_xout_g lab=o1}
 C {lab_pin.sym} 60 1000 0 1 {name=l_xout_s lab=VDD}
 C {lab_pin.sym} 60 1020 0 1 {name=l_xout_vss lab=VSS}
-C {current_mirror_n_w20_l1_f2_r40_o1.sym} 0 1200 0 0 {name=XSINK}
+C {current_mirror_n_w20_l1_f2_r60_o1_y2.sym} 0 1200 0 0 {name=XSINK}
 C {lab_pin.sym} -60 1200 0 0 {name=l_xsink_ref lab=b14}
 C {lab_pin.sym} -60 1220 0 0 {name=l_xsink_out1 lab=OUT}
 C {lab_pin.sym} 60 1200 0 1 {name=l_xsink_s lab=VSS}
 C {lab_pin.sym} 60 1220 0 1 {name=l_xsink_vss lab=VSS}
-C {mim_array_w9p4_l9p4_r2_c3.sym} 0 1400 0 0 {name=XMILLER}
+C {mim_array_w9p2_l9p2_r2_c3.sym} 0 1400 0 0 {name=XMILLER}
 C {lab_pin.sym} -60 1400 0 0 {name=l_xmiller_top lab=o1}
 C {lab_pin.sym} -60 1420 0 0 {name=l_xmiller_bot lab=OUT}

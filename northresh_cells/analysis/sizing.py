@@ -103,7 +103,9 @@ FOLDS = ((30.0, 2.0), (20.0, 4.0), (10.0, 8.0))
 # than an 80 um one at ss_hot with the MIM low, which the fitted capacitances do not show
 MIRROR_WIDTHS = (60.0, 80.0)
 MIRROR_RATIOS = (0.5, 1.0)
-SINK_RATIOS = (20, 40)
+# M11 at 60 times M14 keeps the output pole far enough out for 60 degrees at ff_cold; at 40 times the
+# margin was 58 degrees (doc/opamp.md)
+SINK_RATIOS = (60,)
 OUTPUT_LIMIT = 64
 INVERTER_FINGERS = (2, 4, 8, 16, 32, 64, 128, 256)
 

@@ -12,6 +12,8 @@ from .guard_ring import mcon_pad, paint_ring
 
 GENERATOR = "current_mirror"
 KEYS = ["w", "l", "f", "r", "o"]
+# rows, left out of a one-row name
+ROWS = "y"
 
 FLAVOURS = {"n": {**DTMOS_FLAVOURS["n"], "dummy": "S"}, "dp": {**DTMOS_FLAVOURS["p"], "dummy": "REF"}}
 
@@ -24,8 +26,14 @@ RING_CLEARANCE = 0.3
 POLY_ENCLOSE_CONTACT = 0.05
 POLY_END_CONTACT = 0.08
 
-# testbench
+# folded rows, joined by lanes beside them
+LANE = rules.VIA1
+LANE_GAP = 0.3
+ROW_GAP = 0.4
+
+# testbenches: 20 nA into every mirror's REF but the op-amp's first-stage mirrors, which carry 10 nA
 REFERENCE_CURRENT = 20e-9
+DESIGN_CURRENTS = {"current_mirror_n_w80_l0p5_f8_r1_o1": 10e-9, "current_mirror_dp_w10_l8_f2_r1_o1": 10e-9}
 BENCH_RATIO = 2
 
 
@@ -39,17 +47,37 @@ class Finger:
         return Finger(self.device, self.right, self.left)
 
 
-def check_counts(f, r, o):
-    if r <= 0:
-        raise sizes.SizeError(f"ratio r = {r:g} must be above zero")
+def check_counts(f, r, o, y=1):
+    """Whole finger counts: the reference's, each output's and the rows', and the ratios as a tuple.
+
+    r is one ratio for every output or a sequence with one for each output."""
+    ratios = tuple(r) if isinstance(r, (list, tuple)) else None
+    for ratio in ratios or (r,):
+        if ratio <= 0:
+            raise sizes.SizeError(f"ratio r = {sizes.word(r) if ratios else f'{r:g}'} must be above zero")
     if o < 1 or o != int(o):
         raise sizes.SizeError(f"output count o = {o:g} must be a whole number of at least 1")
     if f < 1 or f != int(f):
         raise sizes.SizeError(f"fingers f = {f:g} must be a whole number of at least 1")
-    outputs = r * f
-    if abs(outputs - round(outputs)) > 1e-9:
-        raise sizes.SizeError(f"ratio r = {r:g} times f = {f:g} fingers is no whole number of output fingers")
-    return int(f), int(round(outputs)), int(o)
+    if ratios is not None and len(ratios) != o:
+        raise sizes.SizeError(f"ratio r = {sizes.word(ratios)} gives {len(ratios)} ratios for o = {o:g} outputs; "
+                              "give one ratio for every output, or one for each")
+    outputs = []
+    for index, ratio in enumerate(ratios or (r,) * int(o), start=1):
+        count = ratio * f
+        if abs(count - round(count)) > 1e-9:
+            where = f" of OUT{index}" if ratios else ""
+            raise sizes.SizeError(f"ratio r = {ratio:g}{where} times f = {f:g} fingers is no whole number of "
+                                  "output fingers")
+        outputs.append(int(round(count)))
+    if y < 1 or y != int(y):
+        raise sizes.SizeError(f"row count y = {y:g} must be a whole number of at least 1")
+    shares = [("the reference's", int(f))] + [(f"OUT{index}'s", count) for index, count in enumerate(outputs, start=1)]
+    for device, count in shares:
+        if count % int(y):
+            raise sizes.SizeError(f"row count y = {y:g} does not divide {device} {count} fingers; every row must "
+                                  "hold the same share of every device")
+    return int(f), outputs, int(o), int(y), ratios or (r,) * int(o)
 
 
 def arrange(counts, reference_outside):
@@ -114,19 +142,27 @@ def junction(region, finger):
     return (x2 - x1) * finger / shared, (2 * (x2 - x1) + 2 * finger) / shared
 
 
-def current_mirror(flavour, w, l, f, r, o, kit="sky130"):
+def current_mirror(flavour, w, l, f, r, o, y=1, kit="sky130"):
     check_kit(kit)
     if flavour not in FLAVOURS:
         raise sizes.SizeError(f"unknown mirror flavour '{flavour}': use {' or '.join(FLAVOURS)}")
     facts = FLAVOURS[flavour]
-    f, per_output, o = check_counts(f, r, o)
+    f, per_output, o, y, ratios = check_counts(f, r, o, y)
     finger = check_sizes(facts["model"], w, l, f)
-    name = sizes.name(f"{GENERATOR}_{flavour}", w=w, l=l, f=f, r=r, o=o)
+    ratio = ratios[0] if len(set(ratios)) == 1 else ratios
+    name = sizes.name(f"{GENERATOR}_{flavour}", w=w, l=l, f=f, r=ratio, o=o, **({ROWS: y} if y > 1 else {}))
     outputs = [f"OUT{index}" for index in range(1, o + 1)]
-    counts = {"REF": f, **{output: per_output for output in outputs}}
-    labels, centre = arrange(counts, facts["dummy"] == "REF")
+    counts = {"REF": f // y, **{output: count // y for output, count in zip(outputs, per_output)}}
+    try:
+        labels, centre = arrange(counts, facts["dummy"] == "REF")
+    except sizes.SizeError as error:
+        raise sizes.SizeError(f"{error} (counts are per row, y = {y})" if y > 1 else str(error)) from None
     fingers, breaks = orient(labels, centre, facts["dummy"])
     layout = Layout(name)
+
+    # one row is drawn at the origin, then placed once for each row
+    row = Layout(name)
+    folded = y > 1
 
     # regions and gates from left to right; a region is [x1, x2, net, gates touching it]
     regions = [[0.0, rules.SOURCE_DRAIN, fingers[0].left, 0]]
@@ -152,29 +188,35 @@ def current_mirror(flavour, w, l, f, r, o, kit="sky130"):
     regions = [(snap(x1), snap(x2), net, shared) for x1, x2, net, shared in regions]
     row_left, row_right = regions[0][0], regions[-1][1]
     for x1, x2 in islands:
-        layout.paint(facts["diffusion"], Box(snap(x1), 0, snap(x2), finger))
+        row.paint(facts["diffusion"], Box(snap(x1), 0, snap(x2), finger))
+
+    # lanes beside the rows: S on metal1 at the left, over REF's li in the plain nfet, and each output's
+    # metal1 at the right, nearest first
+    source_lane = (snap(row_left - LANE_GAP - BUS), snap(row_left - LANE_GAP))
+    out_lanes = {output: snap(row_right + LANE_GAP + LANE / 2 + index * (LANE + LANE_GAP))
+                 for index, output in enumerate(outputs)}
 
     # gates, and the gate bar under the fingers
     dummies = {0, len(fingers) - 1}
     on_bar = [index for index in range(len(gates)) if flavour == "dp" or index not in dummies]
-    boxes = {}
+    gate_shapes = {}
     for index, gate in enumerate(gates):
         below = -BAR_GAP if index in on_bar else -rules.POLY_ENDCAP
-        painted = paint_gate(layout, facts["gate"], gate, below)
-        device = fingers[index].device
-        if device is not None:
-            boxes.setdefault(device, []).append((painted.x1, painted.y1, painted.x2, painted.y2))
+        paint_gate(row, facts["gate"], gate, below)
+        if fingers[index].device is not None:
+            gate_shapes[len(row.shapes) - 1] = fingers[index].device
 
-    gate_li = paint_gate_bar(layout, [gates[index] for index in on_bar])
+    gate_li = paint_gate_bar(row, [gates[index] for index in on_bar])
     half = rules.CONTACT / 2
     bar_y = (gate_li.y1 + gate_li.y2) / 2
 
     # buses: sources above, one metal2 bus for each output below the gate bar
-    source_bus = Box(row_left, finger + BUS_GAP, row_right, finger + BUS_GAP + BUS)
+    source_bus = Box(source_lane[0] if folded else row_left, finger + BUS_GAP, row_right, finger + BUS_GAP + BUS)
     out_buses = {}
     top = gate_li.y1 - BUS_GAP
     for output in outputs:
-        out_buses[output] = Box(row_left, top - OUT_BUS, row_right, top)
+        end = out_lanes[output] + rules.VIA1 / 2 + rules.VIA1_SURROUND if folded else row_right
+        out_buses[output] = Box(row_left, top - OUT_BUS, end, top)
         top -= OUT_BUS + OUT_BUS_GAP
     bottom = min([bus.y1 for bus in out_buses.values()] + [gate_li.y1])
 
@@ -186,12 +228,12 @@ def current_mirror(flavour, w, l, f, r, o, kit="sky130"):
             centre_x = (gate.x1 + gate.x2) / 2
             cut = Box(centre_x - half, bus_y - half, centre_x + half, bus_y + half)
             reach = max(gate.x2 - gate.x1, rules.CONTACT + 2 * POLY_ENCLOSE_CONTACT) / 2
-            layout.paint("poly", Box(gate.x1, finger, gate.x2, cut.y1))
-            layout.paint("poly", Box(centre_x - reach, cut.y1 - POLY_END_CONTACT, centre_x + reach,
-                                     cut.y2 + POLY_END_CONTACT))
-            layout.paint("pc", cut)
-            layout.paint("li", cut.grow(0, rules.LI_ENCLOSE_CONTACT))
-            layout.paint("mcon", cut)
+            row.paint("poly", Box(gate.x1, finger, gate.x2, cut.y1))
+            row.paint("poly", Box(centre_x - reach, cut.y1 - POLY_END_CONTACT, centre_x + reach,
+                                  cut.y2 + POLY_END_CONTACT))
+            row.paint("pc", cut)
+            row.paint("li", cut.grow(0, rules.LI_ENCLOSE_CONTACT))
+            row.paint("mcon", cut)
 
     # region contacts and their metal1 to the right bus
     straps = []
@@ -199,31 +241,54 @@ def current_mirror(flavour, w, l, f, r, o, kit="sky130"):
     for x1, x2, net, _ in regions:
         centre_x = (x1 + x2) / 2
         cut = Box(centre_x - half, rules.DIFF_ENCLOSE_CONTACT, centre_x + half, finger - rules.DIFF_ENCLOSE_CONTACT)
-        layout.paint(facts["contact"], cut)
-        layout.paint("li", cut.grow(0, rules.LI_ENCLOSE_CONTACT))
-        layout.paint("mcon", cut)
+        row.paint(facts["contact"], cut)
+        row.paint("li", cut.grow(0, rules.LI_ENCLOSE_CONTACT))
+        row.paint("mcon", cut)
         strip = cut.grow(rules.M1_ENCLOSE_MCON, rules.M1_END_MCON)
         if net == "S":
-            layout.paint("m1", strip.union(Box(strip.x1, source_bus.y1, strip.x2, source_bus.y2)))
+            row.paint("m1", strip.union(Box(strip.x1, source_bus.y1, strip.x2, source_bus.y2)))
         elif net == "REF":
             # drain on the gate: the diode connection, made on the gate bar's li
             strap = Box(centre_x - half, bar_y - half, centre_x + half, bar_y + half)
             straps.append(strap)
-            ref_strips.append(layout.paint("m1", strip.union(strap.grow(rules.M1_ENCLOSE_MCON, rules.M1_END_MCON))))
+            ref_strips.append(row.paint("m1", strip.union(strap.grow(rules.M1_ENCLOSE_MCON, rules.M1_END_MCON))))
         else:
             bus = out_buses[net]
             bus_y = (bus.y1 + bus.y2) / 2
             via = via1(centre_x, bus_y)
-            layout.paint("m1", strip.union(via.grow(0, rules.VIA1_SURROUND)))
-            layout.paint("m2", via.grow(rules.VIA1_SURROUND, 0))
-            layout.paint("via1", via)
-    layout.paint("m1", source_bus)
+            row.paint("m1", strip.union(via.grow(0, rules.VIA1_SURROUND)))
+            row.paint("m2", via.grow(rules.VIA1_SURROUND, 0))
+            row.paint("via1", via)
+    row.paint("m1", source_bus)
     for bus in out_buses.values():
-        layout.paint("m2", bus)
+        row.paint("m2", bus)
+    if folded:
+        for output, bus in out_buses.items():
+            row.paint("via1", via1(out_lanes[output], (bus.y1 + bus.y2) / 2))
+
+    # rows stacked upwards, and the lanes that join them
+    pitch = snap(source_bus.y2 - bottom + ROW_GAP)
+    offsets = [snap(index * pitch) for index in range(y)]
+    placed = [{device: [] for device in counts} for _ in offsets]
+    for number, offset in enumerate(offsets):
+        for index, (layer, box) in enumerate(row.shapes):
+            painted = layout.paint(layer, shifted(box, offset))
+            if index in gate_shapes:
+                placed[number][gate_shapes[index]].append((painted.x1, painted.y1, painted.x2, painted.y2))
+    if folded:
+        layout.paint("m1", Box(source_lane[0], source_bus.y1, source_lane[1], source_bus.y2 + offsets[-1]))
+        for output, bus in out_buses.items():
+            bus_y = (bus.y1 + bus.y2) / 2
+            lowest, highest = via1(out_lanes[output], bus_y), via1(out_lanes[output], bus_y + offsets[-1])
+            layout.paint("m1", lowest.union(highest).grow(0, rules.VIA1_SURROUND))
+    ceiling = source_bus.y2 + offsets[-1]
 
     # rings: the reference's n-tap ring inside an n-well for the DTMOS flavour, then the substrate ring
-    inner = Box(row_left - rules.DIFF_TO_TAP, bottom - RING_CLEARANCE, row_right + rules.DIFF_TO_TAP,
-                source_bus.y2 + RING_CLEARANCE)
+    inner_left, inner_right = row_left - rules.DIFF_TO_TAP, row_right + rules.DIFF_TO_TAP
+    if folded:
+        inner_left = min(inner_left, source_lane[0] - RING_CLEARANCE)
+        inner_right = max(inner_right, out_lanes[outputs[-1]] + LANE / 2 + RING_CLEARANCE)
+    inner = Box(inner_left, bottom - RING_CLEARANCE, inner_right, ceiling + RING_CLEARANCE)
     if flavour == "dp":
         inner_outer, inner_li = paint_ring(layout, "n", inner)
         gate_li = Box(inner_li[2].x1, gate_li.y1, inner_li[3].x2, gate_li.y2)
@@ -231,13 +296,18 @@ def current_mirror(flavour, w, l, f, r, o, kit="sky130"):
         layout.paint("nwell", well)
         guard = well.grow(rules.WELL_TO_SUBSTRATE_TAP)
     else:
-        # wide enough for a reference drain at either end of the active fingers
+        # wide enough for a reference drain at either end of the active fingers, and out to the lane that
+        # joins the rows' gate bars
         first, last = regions[sides[on_bar[0]][0]], regions[sides[on_bar[-1]][1]]
         gate_li = Box(min(gate_li.x1, first[0]), gate_li.y1, max(gate_li.x2, last[1]), gate_li.y2)
+        if folded:
+            gate_li = Box(source_lane[0], gate_li.y1, gate_li.x2, gate_li.y2)
+            layout.paint("li", Box(source_lane[0], gate_li.y1, source_lane[1], gate_li.y2 + offsets[-1]))
         guard = inner
-    layout.paint("li", gate_li)
-    for strap in straps:
-        layout.paint("mcon", strap)
+    for offset in offsets:
+        layout.paint("li", shifted(gate_li, offset))
+        for strap in straps:
+            layout.paint("mcon", shifted(strap, offset))
     _, substrate_li = paint_ring(layout, "p", guard)
     vss = mcon_pad(layout, substrate_li[2], vertical=True)
 
@@ -248,33 +318,55 @@ def current_mirror(flavour, w, l, f, r, o, kit="sky130"):
     layout.port("S", "metal1", source_bus)
     layout.port("VSS", "metal1", vss)
 
-    # subcircuit, one kit device a finger
+    # subcircuit, one kit device a finger, row by row
     body = "REF" if flavour == "dp" else "VSS"
     dummy = facts["dummy"]
     groups = {"DUMMY": [], "REF": [], **{output: [] for output in outputs}}
-    for index, item in enumerate(fingers):
-        key = item.device or "DUMMY"
-        nets = f"{dummy} {dummy} {dummy} {body}" if item.device is None else f"{item.device} REF S {body}"
-        left, right = (junction(regions[number], finger) for number in sides[index])
-        source, drain = (left, right) if item.left == "S" else (right, left)
-        groups[key].append(f"XM{key}_{len(groups[key]) + 1} {nets} {facts['model']} w={finger:g} l={l:g} "
-                           f"as={source[0]:.6g} ad={drain[0]:.6g} ps={source[1]:.6g} pd={drain[1]:.6g}")
+    for _ in offsets:
+        for index, item in enumerate(fingers):
+            key = item.device or "DUMMY"
+            nets = f"{dummy} {dummy} {dummy} {body}" if item.device is None else f"{item.device} REF S {body}"
+            left, right = (junction(regions[number], finger) for number in sides[index])
+            source, drain = (left, right) if item.left == "S" else (right, left)
+            groups[key].append(f"XM{key}_{len(groups[key]) + 1} {nets} {facts['model']} w={finger:g} l={l:g} "
+                               f"as={source[0]:.6g} ad={drain[0]:.6g} ps={source[1]:.6g} pd={drain[1]:.6g}")
     lines = ["* written by northresh_cells.primitives.mirror", f".subckt {name} {' '.join(ports)}"]
     lines += [line for group in groups.values() for line in group]
     lines.append(f".ends {name}")
 
-    centroids = {device: centroid(boxes[device]) for device in counts}
+    # centroids of the gates as placed, over the whole cell and in every row where there are more
+    centroids = {device: centroid([box for boxes in placed for box in boxes[device]]) for device in counts}
+    matched = [["REF", *outputs]]
+    if folded:
+        for number, boxes in enumerate(placed, start=1):
+            centroids.update({row_key(device, number): centroid(boxes[device]) for device in counts})
+            matched.append([row_key(device, number) for device in counts])
     return Cell(name, ports, layout, "\n".join(lines) + "\n", "northresh_cells.primitives.mirror",
-                centroids=centroids, matched=[["REF", *outputs]])
+                centroids=centroids, matched=matched)
 
 
-def _from_name(name, kit="sky130"):
+def row_key(device, number):
+    """The centroid key of a device's fingers in one row, rows counted from 1 at the bottom."""
+    return f"{device}_row{number}"
+
+
+def shifted(box, offset):
+    return Box(box.x1, box.y1 + offset, box.x2, box.y2 + offset)
+
+
+def sizes_of(name):
+    """(flavour, {key: value}) from a mirror's name; r is a tuple where the outputs' ratios differ, and y is
+    there only where the name holds it."""
     prefix = GENERATOR + "_"
     flavour = name[len(prefix):].split("_")[0] if name.startswith(prefix) else ""
     if name.startswith(prefix) and flavour not in FLAVOURS:
         raise sizes.SizeError(f"cell '{name}': unknown mirror flavour '{flavour}', use {' or '.join(FLAVOURS)}")
-    values = sizes.parse(name, prefix + flavour, KEYS)
-    cell = current_mirror(flavour, *(values[key] for key in KEYS), kit=kit)
+    return flavour, sizes.parse(name, prefix + flavour, KEYS, lists=("r",), optional=(ROWS,))
+
+
+def _from_name(name, kit="sky130"):
+    flavour, values = sizes_of(name)
+    cell = current_mirror(flavour, *(values[key] for key in KEYS), y=values.get(ROWS, 1), kit=kit)
     if cell.name != name:
         raise sizes.SizeError(f"cell '{name}' is written '{cell.name}'")
     return cell
@@ -285,42 +377,61 @@ current_mirror.from_name = _from_name
 
 # testbenches
 
+def design_current(name):
+    return DESIGN_CURRENTS.get(name, REFERENCE_CURRENT)
+
+
+def ratio_bench_name(name):
+    """The bench of one catalogue mirror, ratio_n_w4_l2_f2_r2_o1 for current_mirror_n_w4_l2_f2_r2_o1."""
+    return "ratio_" + name[len(GENERATOR) + 1:]
+
+
 def _ratio_cells(names):
     chosen = []
     for name in names:
         if not name.startswith(f"{GENERATOR}_n_"):
             continue
-        values = sizes.parse(name, f"{GENERATOR}_n", KEYS)
-        if values["r"] == BENCH_RATIO:
-            chosen.append((name, int(values["o"])))
+        # a folded 1:2 mirror is measured by its own ratio bench only
+        _, values = sizes_of(name)
+        if values["r"] == BENCH_RATIO and ROWS not in values:
+            chosen.append((name, "n", (BENCH_RATIO,) * int(values["o"])))
     if not chosen:
         raise ValueError(f"the catalogue holds no 1:{BENCH_RATIO} {GENERATOR}_n cell")
     return chosen
 
 
-def _ratio_deck(names, bench, signed):
-    chosen = _ratio_cells(names)
+def _ratio_deck(bench, chosen, signed, current=REFERENCE_CURRENT):
+    """chosen: (name, flavour, ratio of each output) of every mirror in the deck, all fed the same current."""
+    nano = f"{current * 1e9:g}"
+    direction = "into" if all(flavour == "n" for _, flavour, _ in chosen) else "out of"
     lines = [
-        f"{bench} {' '.join(name for name, _ in chosen)} at {REFERENCE_CURRENT * 1e9:g} nA into REF, "
+        f"{bench} {' '.join(name for name, _, _ in chosen)} at {nano} nA {direction} REF, "
         "outputs held at the reference's drain voltage",
         "* written by northresh_cells.primitives.mirror from the catalogue in signoff/primitives.toml",
         "vvdd vdd 0 {vdd/2}",
         "vvss vss 0 {-vdd/2}",
     ]
-    suffixes = []
-    for index, (name, outputs) in enumerate(chosen, start=1):
-        own = [f"{index}_{number}" for number in range(1, outputs + 1)]
-        lines += ["", f"* {name}", f"iref{index} vdd ref{index} {REFERENCE_CURRENT * 1e9:g}n",
-                  f"xdut{index} ref{index} {' '.join(f'out{suffix}' for suffix in own)} vss vss {name}"]
+    expected = {}
+    for index, (name, flavour, ratios) in enumerate(chosen, start=1):
+        own = [f"{index}_{number}" for number in range(1, len(ratios) + 1)]
+        outs = " ".join(f"out{suffix}" for suffix in own)
+        # a pfet mirror's sources sit on VDD, so its reference current is drawn out of REF
+        if flavour == "n":
+            lines += ["", f"* {name}", f"iref{index} vdd ref{index} {nano}n",
+                      f"xdut{index} ref{index} {outs} vss vss {name}"]
+        else:
+            lines += ["", f"* {name}", f"iref{index} ref{index} vss {nano}n",
+                      f"xdut{index} ref{index} {outs} vdd vss {name}"]
         # an ideal follower holds each output at the reference's drain voltage
-        for suffix in own:
-            lines += [f"ehold{suffix} hold{suffix} 0 ref{index} 0 1", f"vsense{suffix} hold{suffix} out{suffix} 0"]
-        suffixes += own
+        # and its sense source is turned so that an nfet's sunk and a pfet's sourced current both read positive
+        for suffix, ratio in zip(own, ratios):
+            sense = f"hold{suffix} out{suffix}" if flavour == "n" else f"out{suffix} hold{suffix}"
+            lines += [f"ehold{suffix} hold{suffix} 0 ref{index} 0 1", f"vsense{suffix} {sense} 0"]
+            expected[suffix] = ratio * current
 
     lines += ["", ".control", "op"]
-    expected = BENCH_RATIO * REFERENCE_CURRENT
-    for suffix in suffixes:
-        error = f"(i(vsense{suffix}) / {expected:g} - 1) * 100"
+    for suffix, value in expected.items():
+        error = f"(i(vsense{suffix}) / {value:g} - 1) * 100"
         lines.append(f"let error{suffix} = {error if signed else f'abs({error})'}")
         lines.append(f"echo \"ratio_error_pct = $&error{suffix}\"")
     lines += [".endc", ".end"]
@@ -329,9 +440,24 @@ def _ratio_deck(names, bench, signed):
 
 def mirror_bench(names):
     """The mirror deck: ratio error of each catalogue 1:2 nfet mirror in percent, as a magnitude."""
-    return _ratio_deck(names, "mirror", signed=False)
+    return _ratio_deck("mirror", _ratio_cells(names), signed=False)
 
 
 def mirror_mc_bench(names):
     """The mirror_mc deck: the same error with its sign, so that the spread over samples is not folded."""
-    return _ratio_deck(names, "mirror_mc", signed=True)
+    return _ratio_deck("mirror_mc", _ratio_cells(names), signed=True)
+
+
+def ratio_benches(names):
+    """{bench: deck} with a deck of its own for every catalogue mirror, at its design current, as a magnitude."""
+    decks = {}
+    for name in names:
+        if not name.startswith(GENERATOR + "_"):
+            continue
+        flavour, values = sizes_of(name)
+        *_, ratios = check_counts(values["f"], values["r"], values["o"], values.get(ROWS, 1))
+        bench = ratio_bench_name(name)
+        decks[bench] = _ratio_deck(bench, [(name, flavour, ratios)], signed=False, current=design_current(name))
+    if not decks:
+        raise ValueError(f"the catalogue holds no {GENERATOR} cell")
+    return decks

@@ -1,0 +1,17 @@
+ratio_n_w20_l1_f2_r60_o1_y2 current_mirror_n_w20_l1_f2_r60_o1_y2 at 20 nA into REF, outputs held at the reference's drain voltage
+* written by northresh_cells.primitives.mirror from the catalogue in signoff/primitives.toml
+vvdd vdd 0 {vdd/2}
+vvss vss 0 {-vdd/2}
+
+* current_mirror_n_w20_l1_f2_r60_o1_y2
+iref1 vdd ref1 20n
+xdut1 ref1 out1_1 vss vss current_mirror_n_w20_l1_f2_r60_o1_y2
+ehold1_1 hold1_1 0 ref1 0 1
+vsense1_1 hold1_1 out1_1 0
+
+.control
+op
+let error1_1 = abs((i(vsense1_1) / 1.2e-06 - 1) * 100)
+echo "ratio_error_pct = $&error1_1"
+.endc
+.end
