@@ -76,19 +76,25 @@ build/opamp/ulv_opamp.sch: cells/ulv_opamp/schematic.py cells/ulv_opamp/sizing.t
 build/opamp/ulv_opamp.spice: cells/ulv_opamp/ulv_opamp.sch symbols primitives
 	@mkdir -p build/opamp/home/.xschem build/opamp/xschem
 	HOME=$(abspath build/opamp/home) xschem -n -s -q -x --tcl "set top_is_subckt 1; set undo_type memory; \
-		append XSCHEM_LIBRARY_PATH :$(abspath northresh_cells/xschem)" -o build/opamp/xschem $< < /dev/null
+		append XSCHEM_LIBRARY_PATH :$(abspath build/xschem)" -o build/opamp/xschem $< < /dev/null
 	@grep -q "^\.subckt ulv_opamp INP INN OUT IBIAS VDD VSS" build/opamp/xschem/ulv_opamp.spice || \
 		{ echo "xschem wrote no ulv_opamp subcircuit"; exit 1; }
 	{ grep -v "^\.end$$" build/opamp/xschem/ulv_opamp.spice; \
 	  for cell in $$(awk '/^X/ {print $$NF}' build/opamp/xschem/ulv_opamp.spice | sort -u); do \
 		cat $(PRIMITIVES)/$$cell.spice || exit 1; done; } > $@
 
-# every DTMOS catalogue cell, each verdict printed before the status is judged
-check-dtmos: primitives
+# every catalogue cell, DTMOS cells in full and the others for their tap rings alone; each verdict is
+# printed before the status is judged
+check-dtmos: primitives opamp
 	@test -n "$(DTMOS_CELLS)" || { echo "the catalogue lists no DTMOS cell, or it could not be read"; exit 1; }
-	@status=0; for cell in $(DTMOS_CELLS); do \
-		$(PYTHON) -m northresh_cells.checks.dtmos $(PRIMITIVES)/$$cell.gds $(PRIMITIVES)/$$cell.spice || status=1; \
-	done; exit $$status
+	@status=0; for cell in $(CELLS); do \
+		case " $(DTMOS_CELLS) " in *" $$cell "*) rings= ;; *) rings=--rings ;; esac; \
+		$(PYTHON) -m northresh_cells.checks.dtmos $(PRIMITIVES)/$$cell.gds $(PRIMITIVES)/$$cell.spice $$rings \
+			|| status=1; \
+	done; \
+	$(PYTHON) -m northresh_cells.checks.dtmos build/opamp/ulv_opamp.gds build/opamp/ulv_opamp.spice --cell ulv_opamp \
+		|| status=1; \
+	exit $$status
 
 # every configuration runs at once; each verdict is kept, then all are judged together
 signoff: $(CONFIGS:%=build/verdicts/%.txt)
@@ -125,6 +131,20 @@ build/crossings/table.md: cells/ulv_opamp/crossings.toml opamp FORCE
 		test $$status -le 1 || { echo "signoff sim stopped with status $$status at $$crossing"; exit 1; }; \
 	done
 	$(PYTHON) -m northresh_cells.crossings $(@D) $(CROSSINGS) --benches $(CROSSING_BENCHES) > $@
+
+# the op-amp's behavioural model and datasheet from one signoff run; the model is compiled for ngspice's osdi
+OPAMP_RUN ?= build/signoff/opamp
+
+.PHONY: veriloga datasheet
+
+veriloga:
+	@command -v openvaf > /dev/null || { echo "openvaf is not installed; the model cannot be compiled"; exit 1; }
+	$(PYTHON) cells/ulv_opamp/veriloga.py $(OPAMP_RUN)
+	@mkdir -p build/views
+	openvaf cells/ulv_opamp/ulv_opamp.va -o build/views/ulv_opamp.osdi
+
+datasheet:
+	$(PYTHON) -m northresh_cells.datasheet $(OPAMP_RUN)
 
 test: all
 	$(PYTHON) -m pytest -q

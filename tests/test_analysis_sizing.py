@@ -69,7 +69,7 @@ def test_supply_current_against_simulation(predicted, simulated):
 
 # The model's drain term under-predicts the output conductance of the short devices (see the gds
 # miss in test_analysis_fits.py), so the predicted gain runs high.
-@pytest.mark.xfail(strict=True, reason="listed miss: predicted DC gain 66.7 dB against 61.8 dB simulated at "
+@pytest.mark.xfail(strict=True, reason="listed miss: predicted DC gain 66.7 dB against 61.3 dB simulated at "
                    "tt_cold, beyond 3.5 dB (a factor of 1.5)")
 def test_dc_gain_against_simulation(predicted, simulated):
     assert predicted["tt_cold"].dc_gain_db == pytest.approx(simulated["tt_cold"]["dc_gain_db"], abs=3.5)

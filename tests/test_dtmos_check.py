@@ -1,3 +1,5 @@
+import contextlib
+import io
 import shutil
 import subprocess
 import sys
@@ -13,7 +15,10 @@ from northresh_cells.checks import dtmos
 
 CASES = ROOT / "tests" / "cases" / "dtmos"
 PLANTED = tomllib.loads((CASES / "cases.toml").read_text())["case"]
-DTMOS_CELLS = [name for name in catalogue.names(ROOT / "signoff" / "primitives.toml") if catalogue.has_dtmos(name)]
+CELLS = catalogue.names(ROOT / "signoff" / "primitives.toml")
+DTMOS_CELLS = [name for name in CELLS if catalogue.has_dtmos(name)]
+PLAIN_CELLS = [name for name in CELLS if name not in DTMOS_CELLS]
+SIDE_BY_SIDE = CASES / "side_by_side.py"
 
 # planted cases that the check does not catch, with the reason; each still runs and must keep failing
 MISSES = {}
@@ -23,9 +28,11 @@ CLEAN = "dtmos_pfet_w4_l2_f2"
 
 
 def run_check(gds, schematic, *extra):
-    result = subprocess.run([sys.executable, "-m", "northresh_cells.checks.dtmos", str(gds), str(schematic), *extra],
-                            cwd=ROOT, capture_output=True, text=True)
-    return result.returncode, result.stdout + result.stderr
+    """The check's command line, run in this process so that scipy and klayout load once."""
+    output = io.StringIO()
+    with contextlib.redirect_stdout(output), contextlib.redirect_stderr(output):
+        status = dtmos.main([str(gds), str(schematic), *extra])
+    return status, output.getvalue()
 
 
 def run_edited(built, tmp_path, old, new, count=-1):
@@ -70,8 +77,37 @@ def test_clean_catalogue_cell_passes(built, cell):
     status, output = run_check(built / f"{cell}.gds", built / f"{cell}.spice")
     assert status == 0, output
     lines = output.strip().splitlines()
-    assert all(line.startswith(f"{cell} XM") and line.endswith(" pass") for line in lines[:-1]), output
-    assert lines[-1].endswith(" 0 fail"), output
+    devices = [line for line in lines if line.startswith(f"{cell} XM")]
+    rings = [line for line in lines if line.startswith(f"{cell} n-tap ring") or line.startswith(f"{cell} p-tap ring")]
+    assert len(devices) + len(rings) + 2 == len(lines), output
+    assert devices and rings, output
+    assert all(line.endswith(" pass") for line in devices + rings), output
+    assert lines[len(rings)] == f"ring check {cell}: {len(rings)} closed tap rings, {len(rings)} pass, 0 fail"
+    assert lines[-1] == f"dtmos check {cell}: {len(devices)} DTMOS devices, {len(devices)} pass, 0 fail", output
+
+
+@pytest.mark.parametrize("cell", PLAIN_CELLS)
+def test_clean_plain_catalogue_cell_passes_its_rings(built, cell):
+    status, output = run_check(built / f"{cell}.gds", built / f"{cell}.spice", "--rings")
+    assert status == 0, output
+    lines = output.strip().splitlines()
+    assert all(line.endswith(" pass") for line in lines[:-2]), output
+    assert lines[-2].startswith(f"ring check {cell}: ") and lines[-2].endswith(" 0 fail"), output
+    assert lines[-1] == f"dtmos check {cell}: 0 DTMOS devices, 0 pass, 0 fail", output
+
+    # MIM arrays draw no tap
+    assert (len(lines) == 2) == cell.startswith("mim_array_"), output
+
+
+def test_plain_cells_include_ringed_ones():
+    assert "guard_ring_p_w5_h5" in PLAIN_CELLS and "current_mirror_n_w4_l2_f2_r2_o1" in PLAIN_CELLS
+
+
+def test_plain_cell_without_rings_flag_is_refused(built):
+    cell = "current_mirror_n_w4_l2_f2_r2_o1"
+    status, output = run_check(built / f"{cell}.gds", built / f"{cell}.spice")
+    assert status == 2, output
+    assert "holds no DTMOS device" in output
 
 
 def test_catalogue_holds_both_flavours():
@@ -90,7 +126,7 @@ def _planted_params():
 @pytest.mark.parametrize("case", list(_planted_params()))
 def test_planted_case(planted, built, case):
     gds = planted[case["name"]]
-    status, output = run_check(gds, gds.with_suffix(".spice"))
+    status, output = run_check(gds, gds.with_suffix(".spice"), *(["--rings"] if case.get("rings") else []))
     if case["expect"] == "pass":
         assert status == 0, output
         return
@@ -100,7 +136,7 @@ def test_planted_case(planted, built, case):
 
 def test_planted_cases_cover_every_ring():
     rings = {case["ring"] for case in PLANTED}
-    assert {"inner", "substrate", "deep n-well", "strap"} <= rings
+    assert {"inner", "substrate", "deep n-well", "strap", "plain substrate"} <= rings
 
 
 # two devices in one cell, in both orders
@@ -156,6 +192,8 @@ def _with_far_ring(source, folder, cell, far_first, distance=3.0):
     outer = inner.enlarged(290)
     for pair in ((65, 44), (94, 20)):
         ring.shapes(layout.layer(*pair)).insert(db.Region(outer) - db.Region(inner))
+    cuts = db.Region(inner.enlarged(230)) - db.Region(inner.enlarged(60))
+    ring.shapes(layout.layer(66, 44)).insert(cuts)
     top = layout.create_cell(cell)
     children = [original, ring] if not far_first else [ring, original]
     for child in children:
@@ -199,6 +237,14 @@ def test_missing_schematic_fails(built, tmp_path):
 
 def test_unparsable_schematic_line_fails(built, tmp_path):
     status, output, schematic = run_edited(built, tmp_path, "XM2 ", "RM2 ")
+    assert status == 2
+    assert f"{schematic} line 4: cannot parse 'RM2 D G S G" in output
+
+
+def test_unparsable_schematic_line_fails_in_rings_mode(built, tmp_path):
+    schematic = tmp_path / f"{CLEAN}.spice"
+    schematic.write_text((built / f"{CLEAN}.spice").read_text().replace("XM2 ", "RM2 "))
+    status, output = run_check(built / f"{CLEAN}.gds", schematic, "--rings")
     assert status == 2
     assert f"{schematic} line 4: cannot parse 'RM2 D G S G" in output
 
@@ -250,7 +296,20 @@ def test_devices_of_no_size_in_the_layout_fail(built, tmp_path):
 def test_one_device_of_no_size_in_the_layout_is_a_miss(built, tmp_path):
     status, output, _ = run_edited(built, tmp_path, ".ends", "XM3 D G S G sky130_fd_pr__pfet_01v8_lvt w=2 l=2\n.ends")
     assert status == 1
-    assert "XM3 FAIL: no pfet channel of W = 2 um and L = 2 um in the layout" in output
+    assert "XM3 FAIL: no pfet channel of W = 2 um and L = 2 um left in the layout" in output
+
+
+def test_ring_of_another_shape_stops_the_check(built, tmp_path):
+    layout = db.Layout()
+    layout.read(str(built / f"{CLEAN}.gds"))
+    cell = layout.cell(CLEAN)
+    for pair in ((65, 44), (94, 20)):
+        cell.shapes(layout.layer(*pair)).insert(db.Box(7410, 0, 8000, 1000))
+    gds = tmp_path / f"{CLEAN}.gds"
+    layout.write(str(gds))
+    status, output = run_check(gds, built / f"{CLEAN}.spice")
+    assert status == 2, output
+    assert "a tap ring at (-1.760, -2.960) to (8.000, 4.350) um is not a rectangle" in output
 
 
 # ring sides
@@ -319,11 +378,10 @@ def test_transistor_without_four_nets_fails():
         dtmos.schematic_devices(SCHEMATIC.replace("XM1 D G S G ", "XM1 D G S "), "top.spice", "top")
 
 
-# a plain device of the same size as a DTMOS device
+# a plain device of the same size as a DTMOS device, placed before or after it
 
-@pytest.mark.xfail(strict=True, reason="listed miss: devices are matched to channels by type and size from the "
-                   "lower left, so a plain device of the same size placed first is judged in place of the DTMOS one")
-def test_plain_device_of_the_same_size_does_not_hide_a_cut_strap(built, planted, tmp_path):
+def _mixed(built, planted, folder, plain_first, renamed=False):
+    """A plain copy of the clean PMOS cell and its strap-cut copy; renamed hides which cell is which."""
     cell = "dtmos_pfet_w4_l2_f2"
     layout = db.Layout()
     layout.read(str(built / f"{cell}.gds"))
@@ -333,17 +391,192 @@ def test_plain_device_of_the_same_size_does_not_hide_a_cut_strap(built, planted,
     cut.read(str(planted["pfet_strap_cut"]))
     copy = layout.create_cell(cell)
     copy.copy_tree(cut.cell(cell))
+    if renamed:
+        plain.name, copy.name = "left_cell", "right_cell"
     top = layout.create_cell("mixed_case")
-    top.insert(db.CellInstArray(plain.cell_index(), db.Trans()))
-    top.insert(db.CellInstArray(copy.cell_index(), db.Trans(db.Vector(40000, 0))))
-    gds = tmp_path / "mixed_case.gds"
+    places = (0, 40000) if plain_first else (40000, 0)
+    top.insert(db.CellInstArray(plain.cell_index(), db.Trans(db.Vector(places[0], 0))))
+    top.insert(db.CellInstArray(copy.cell_index(), db.Trans(db.Vector(places[1], 0))))
+    gds = folder / "mixed_case.gds"
     layout.write(str(gds))
 
     dtmos_text = (built / f"{cell}.spice").read_text()
     plain_text = dtmos_text.replace(cell, "plain_w4").replace("D G S G", "D G S S")
-    schematic = tmp_path / "mixed_case.spice"
+    schematic = folder / "mixed_case.spice"
     schematic.write_text(dtmos_text + plain_text + ".subckt mixed_case D1 D2 G1 G2 S VSS\n"
                          f"X1 D1 G1 S VSS plain_w4\nX2 D2 G2 S VSS {cell}\n.ends mixed_case\n")
+    return gds, schematic
+
+
+@pytest.mark.parametrize("plain_first", [True, False], ids=["plain_first", "plain_last"])
+def test_plain_device_of_the_same_size_does_not_hide_a_cut_strap(built, planted, tmp_path, plain_first):
+    gds, schematic = _mixed(built, planted, tmp_path, plain_first)
     status, output = run_check(gds, schematic, "--cell", "mixed_case")
     assert status == 1, output
     assert "X2/XM1 FAIL: strap missing" in output
+    assert "X2/XM2 FAIL: strap missing" in output
+    assert output.strip().splitlines()[-1].endswith("2 DTMOS devices, 0 pass, 2 fail")
+
+
+def test_plain_and_dtmos_devices_that_nothing_tells_apart_fail(built, planted, tmp_path):
+    gds, schematic = _mixed(built, planted, tmp_path, True, renamed=True)
+    status, output = run_check(gds, schematic, "--cell", "mixed_case")
+    assert status == 2, output
+    assert "X2/XM1 and X1/XM" in output and "cannot be told apart by their nets" in output
+
+
+# two catalogue cells side by side
+
+def side_by_side(built, folder, case="clean", *options):
+    result = subprocess.run([sys.executable, str(SIDE_BY_SIDE), str(folder), "--built", str(built), "--case", case,
+                             *options], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder / "side_by_side.gds", folder / "side_by_side.spice"
+
+
+ORDERS = [pytest.param([], id="x1_left"), pytest.param(["--swap"], id="x1_right")]
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_side_by_side_clean_pair_passes(built, tmp_path, order):
+    gds, schematic = side_by_side(built, tmp_path, "clean", *order)
+    status, output = run_check(gds, schematic)
+    assert status == 0, output
+    assert output.strip().splitlines()[-1] == "dtmos check side_by_side: 4 DTMOS devices, 4 pass, 0 fail"
+    assert "ring check side_by_side: 4 closed tap rings, 4 pass, 0 fail" in output
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_side_by_side_placements_follow_the_labels(built, tmp_path, order):
+    gds, schematic = side_by_side(built, tmp_path, "clean", *order)
+    netlist = dtmos.read_netlist(schematic, "side_by_side")
+    layout = dtmos.Layout(gds, "side_by_side", {instance.subcircuit for instance in netlist.instances.values()})
+    placed, _ = dtmos.place(layout, netlist)
+    left, right = ("X1", "X2") if not order else ("X2", "X1")
+    assert layout.um(placed[left].origin.x) == pytest.approx(0.0)
+    assert layout.um(placed[right].origin.x) == pytest.approx(8.88)
+
+
+def test_one_gate_label_tells_the_placements_apart(built, tmp_path):
+    gds, schematic = side_by_side(built, tmp_path, "clean", "--swap", "--labels", "gate")
+    status, output = run_check(gds, schematic)
+    assert status == 0, output
+
+
+def test_unlabelled_placements_of_one_cell_fail(built, tmp_path):
+    gds, schematic = side_by_side(built, tmp_path, "clean", "--labels", "none")
+    status, output = run_check(gds, schematic)
+    assert status == 2, output
+    assert "X1 and X2 of dtmos_pfet_w4_l2_f2 cannot be told apart by the nets that labels name" in output
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_strap_tied_to_the_neighbours_ring_fails(built, tmp_path, order):
+    gds, schematic = side_by_side(built, tmp_path, "strap_to_neighbour", *order)
+    status, output = run_check(gds, schematic)
+    assert status == 1, output
+    for finger in ("XM1", "XM2"):
+        assert f"side_by_side X2/{finger} FAIL: strap on the wrong net: the gate is tied to the well of X1/XM1 and " \
+               "X1/XM2, not to its own inner ring" in output
+        assert f"side_by_side X1/{finger} pass" in output
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_well_shared_by_two_gate_nets_fails(built, tmp_path, order):
+    gds, schematic = side_by_side(built, tmp_path, "shared_well", *order)
+    status, output = run_check(gds, schematic)
+    assert status == 1, output
+    for own, other in (("X1", "X2"), ("X2", "X1")):
+        for finger in ("XM1", "XM2"):
+            assert f"side_by_side {own}/{finger} FAIL: well shared with {other}/XM1 and {other}/XM2 on another " \
+                   "gate net" in output
+    assert "ring check side_by_side: 4 closed tap rings, 4 pass, 0 fail" in output
+
+
+# the op-amp's schematic on a row of its catalogue cells
+
+@pytest.fixture(scope="module")
+def opamp_schematic(built):
+    subprocess.run(["make", "-C", str(ROOT), "opamp"], check=True, capture_output=True, text=True)
+    return ROOT / "build" / "opamp" / "ulv_opamp.spice"
+
+
+def test_opamp_schematic_is_read_through_its_subcircuits(opamp_schematic):
+    netlist = dtmos.read_netlist(opamp_schematic, "ulv_opamp")
+    devices = dtmos.dtmos_devices(netlist.devices)
+    assert devices
+    for device in devices:
+        instance = netlist.instances[device.instance]
+        assert device.instance and "/" not in device.instance
+        assert catalogue.has_dtmos(instance.subcircuit)
+        assert device.nets[1] in instance.ports.values()
+    holding = {netlist.instances[device.instance].subcircuit for device in devices}
+    assert holding == {instance.subcircuit for path, instance in netlist.instances.items()
+                       if path and catalogue.has_dtmos(instance.subcircuit)}
+
+
+def test_opamp_row_of_catalogue_cells_passes(built, opamp_schematic, tmp_path):
+    netlist = dtmos.read_netlist(opamp_schematic, "ulv_opamp")
+    layout = db.Layout()
+    for name in sorted({instance.subcircuit for path, instance in netlist.instances.items() if path}):
+        layout.read(str(built / f"{name}.gds"))
+    top = layout.create_cell("ulv_opamp")
+    x = 0
+    for path, instance in netlist.instances.items():
+        if not path:
+            continue
+        cell = layout.cell(instance.subcircuit)
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Vector(x - cell.bbox().left, 0))))
+        x += cell.bbox().width() + 5000
+    gds = tmp_path / "ulv_opamp.gds"
+    layout.write(str(gds))
+
+    status, output = run_check(gds, opamp_schematic)
+    count = len(dtmos.dtmos_devices(netlist.devices))
+    assert status == 0, output
+    assert output.strip().splitlines()[-1] == f"dtmos check ulv_opamp: {count} DTMOS devices, {count} pass, 0 fail"
+
+
+# matching by labelled nets
+
+def test_evidence_scores_agreement_and_conflict():
+    evidence = dtmos.Evidence()
+    placement = dtmos.Placement("cell", (), None, [("G", 7), ("D", 8)], [])
+    evidence.learn(placement, dtmos.Instance("X1", "cell", {"G": "G1", "D": "D1"}))
+    assert evidence.score("G1", 7) == 1
+    assert evidence.score("G1", 8) == -1
+    assert evidence.score("D1", 7) == -1
+    assert evidence.score("G2", 7) == -1
+    assert evidence.score("G2", 9) == 0
+    assert evidence.score("G1", None) == 0
+
+
+def test_instance_names_its_internal_nets():
+    instance = dtmos.Instance("X1/X2", "cell", {"A": "top_a"})
+    assert instance.net("A") == "top_a"
+    assert instance.net("inner") == "X1/X2/inner"
+    assert dtmos.Instance("", "top", {"A": "A"}).net("inner") == "inner"
+
+
+def _sized(w, l):
+    return dtmos.Channel(None, None, "p", w, l, None, (None, None), None, frozenset())
+
+
+def test_size_just_within_the_tolerance_matches():
+    device = dtmos.Device("XM1", "p", ("D", "G", "S", "G"), 100.0, 10.0)
+    assert dtmos._compatible(device, _sized(101.0, 10.0))
+    assert dtmos._compatible(device, _sized(99.0, 10.1))
+
+
+def test_size_just_past_the_tolerance_does_not_match():
+    device = dtmos.Device("XM1", "p", ("D", "G", "S", "G"), 100.0, 10.0)
+    assert not dtmos._compatible(device, _sized(101.01, 10.0))
+    assert not dtmos._compatible(device, _sized(100.0, 9.899))
+
+
+def test_command_line_reports_a_missing_gds(tmp_path, built):
+    result = subprocess.run([sys.executable, "-m", "northresh_cells.checks.dtmos", str(tmp_path / "absent.gds"),
+                             str(built / "dtmos_pfet_w4_l2_f2.spice"), "--rings"], cwd=ROOT, capture_output=True,
+                            text=True)
+    assert result.returncode == 2
+    assert result.stdout.strip().splitlines()[-1] == "dtmos check absent: ERROR"

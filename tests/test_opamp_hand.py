@@ -42,8 +42,8 @@ def test_factor_rule_just_past_either_way():
 
 # The drain term under-predicts the output conductance of the short devices, so the predicted gain runs
 # high (the pfet gds case of tests/test_analysis_fits.py misses for the same reason).
-@pytest.mark.xfail(strict=True, reason="listed miss: predicted DC gain 66.7 dB (2163) against 61.8 dB (1230) on the "
-                   "loop bench at tt_cold, a factor of 1.76")
+@pytest.mark.xfail(strict=True, reason="listed miss: predicted DC gain 66.7 dB (2163) against 61.3 dB (1161) on the "
+                   "loop bench at tt_cold, a factor of 1.86")
 def test_dc_gain(predicted, bench):
     assert within(10 ** (predicted.dc_gain_db / 20), 10 ** (bench["dc_gain_db"] / 20))
 
@@ -67,7 +67,7 @@ def test_supply_current(predicted, bench):
 # With 0.5 V on its gate M10 is far into strong inversion, where equation (11) overstates its current
 # many times, so the model pulls OUT to VDD. In ngspice M10's own junction current also holds the
 # first-stage output near 90 mV above VSS at the hot corners.
-@pytest.mark.xfail(strict=True, reason="listed miss: predicted high swing margin 0.00 mV against 2.03 mV on the "
+@pytest.mark.xfail(strict=True, reason="listed miss: predicted high swing margin 0.00 mV against 2.01 mV on the "
                    "swing bench at tt_cold")
 def test_high_swing_margin(predicted, bench):
     assert within(predicted.high_margin_v * 1e3, bench["high_margin_mv"])

@@ -69,10 +69,11 @@ def instances(sizing, names):
     if missing:
         raise ValueError(f"the sizing table lacks {', '.join(missing)}")
     m12, m1, m13 = devices["M12"], devices["M1"], devices["M13"]
-    if not m12["w"] == m1["w"] == m13["w"]:
-        raise ValueError("the bias mirror's three devices differ in width")
+    ratios = [m1["w"] / m12["w"], m13["w"] / m12["w"]]
+    bias = sizes.name("current_mirror_dp", w=m12["w"], l=m12["length"], f=m12["fingers"],
+                      r=ratios[0] if ratios[0] == ratios[1] else ratios, o=2)
     rows = [
-        ("XBIAS", mirror_name("dp", m12, m1, 2), {"REF": "IBIAS", "OUT1": "tail", "OUT2": "b14", "S": "VDD"}),
+        ("XBIAS", bias, {"REF": "IBIAS", "OUT1": "tail", "OUT2": "b14", "S": "VDD"}),
         ("XPAIR", device_name("diff_pair_dp", devices["M4"]),
          {"DA": "d4", "DB": "d5", "GA": "INP", "GB": "INN", "S": "tail"}),
         ("XLOADA", mirror_name("n", devices["M6"], devices["M7"], 1), {"REF": "d4", "OUT1": "d2", "S": "VSS"}),

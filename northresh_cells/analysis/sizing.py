@@ -87,6 +87,7 @@ UGF_OPTIMISM = 1.14
 # fixed choices
 # two fingers each, because a 1:1:1 mirror of single fingers has no common centroid
 BIAS_LENGTH, BIAS_FINGER, BIAS_FINGERS = 4.0, 5.0, 2
+TAIL_FINGERS = BIAS_FINGERS
 # 0.5 um rather than the least length, because the longer pfet sits about 50 mV higher and so keeps
 # the pair out of triode at ff_hot with -50 mV; the mirrors follow at 0.5 um for their gain
 PAIR_LENGTH, PAIR_FINGER = 0.5, 5.0
@@ -137,7 +138,7 @@ def devices(pair, mirror, ratio, fold, output_fingers, sink_ratio, variant="prod
     p, n = "p", "n"
     rows = [
         Device("M12", "bias diode", p, BIAS_FINGERS * BIAS_FINGER, BIAS_FINGER, BIAS_LENGTH, "ibias", "ibias", "vdd", "ibias"),
-        Device("M1", "tail", p, BIAS_FINGERS * BIAS_FINGER, BIAS_FINGER, BIAS_LENGTH, "tail", "ibias", "vdd", "ibias"),
+        Device("M1", "tail", p, TAIL_FINGERS * BIAS_FINGER, BIAS_FINGER, BIAS_LENGTH, "tail", "ibias", "vdd", "ibias"),
         Device("M4", "input", p, pair, PAIR_FINGER, PAIR_LENGTH, "d4", "inp", "tail", "inp"),
         Device("M5", "input", p, pair, PAIR_FINGER, PAIR_LENGTH, "d5", "inn", "tail", "inn"),
         Device("M6", "mirror diode", n, mirror, MIRROR_FINGER, MIRROR_LENGTH, "d4", "d4", "vss", "vss"),

@@ -144,7 +144,27 @@ expect = "inner ring top side has contacts over 3.23 of 6.65 um, under 50%"
 covered_um = 3.23
 side_um = 6.65
 
-# the only case the check must pass
+[[case]]
+name = "mirror_substrate_left_contacts"
+cell = "current_mirror_n_w4_l2_f2_r2_o1"
+patch = "mirror_substrate_left_contacts.patch"
+ring = "plain substrate"
+rings = true
+change = "The contacts along the left side of the plain nfet mirror's substrate ring are removed."
+expect = "p-tap ring around (-0.500, -1.700) to (21.450, 3.090) um FAIL: left side has no contact"
+
+[[case]]
+name = "mirror_substrate_right_partial_under"
+cell = "current_mirror_n_w4_l2_f2_r2_o1"
+patch = "mirror_substrate_right_partial_under.patch"
+ring = "plain substrate"
+rings = true
+change = "The contacts on the right side of the mirror's substrate ring are cut back to 7 cuts, just under half the side."
+expect = "right side has contacts over 2.21 of 4.79 um, under 50%"
+covered_um = 2.21
+side_um = 4.79
+
+# cases the check must pass, just over the limit
 
 [[case]]
 name = "pfet_inner_top_partial_over"
@@ -155,3 +175,14 @@ change = "The contacts on the top side of the inner ring are cut back to 11 cuts
 expect = "pass"
 covered_um = 3.57
 side_um = 6.65
+
+[[case]]
+name = "mirror_substrate_right_partial_over"
+cell = "current_mirror_n_w4_l2_f2_r2_o1"
+patch = "mirror_substrate_right_partial_over.patch"
+ring = "plain substrate"
+rings = true
+change = "The contacts on the right side of the mirror's substrate ring are cut back to 8 cuts, just over half the side."
+expect = "pass"
+covered_um = 2.55
+side_um = 4.79

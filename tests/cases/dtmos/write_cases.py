@@ -7,7 +7,9 @@ BUILT = HERE.parents[2] / "build" / "primitives"
 
 PFET = "dtmos_pfet_w4_l2_f2"
 NFET = "dtmos_nfet_w4_l2_f2"
+MIRROR = "current_mirror_n_w4_l2_f2_r2_o1"
 NOTE = "Deliberate test bug for the DTMOS ring and strap check, not a fix to the cell.\n"
+RING_NOTE = "Deliberate test bug for the tap ring check, not a fix to the cell.\n"
 
 # rings as (tap, contact) boxes in the order the generator paints them: bottom, top, left, right
 PFET_INNER = (
@@ -27,6 +29,8 @@ NFET_SUBSTRATE = (
     ["-3.760 -4.960 9.410 -4.670", "-3.760 6.060 9.410 6.350", "-3.760 -4.960 -3.470 6.350", "9.120 -4.960 9.410 6.350"],
     ["-3.360 -4.900 9.010 -4.730", "-3.360 6.120 9.010 6.290", "-3.700 -4.560 -3.530 5.950", "9.180 -4.560 9.350 5.950"],
 )
+MIRROR_SUBSTRATE_CONTACTS = ["-0.390 -1.930 21.340 -1.760", "-0.390 3.150 21.340 3.320",
+                             "-0.730 -1.590 -0.560 2.980", "21.510 -1.590 21.680 2.980"]
 STRAP = "-0.730 -0.610 6.380 -0.280"
 LEFT, RIGHT = 2, 3
 
@@ -65,6 +69,11 @@ def open_side(ring, side, tap, contact, gap):
 def shorten(layer, box, x2):
     old = nanometres(box)
     return (layer, old, [(old[0], old[1], round(x2 * 1000), old[3])])
+
+
+def lower(layer, box, y2):
+    old = nanometres(box)
+    return (layer, old, [(old[0], old[1], old[2], round(y2 * 1000))])
 
 
 CASES = [
@@ -110,11 +119,21 @@ CASES = [
     ("pfet_inner_top_partial_over", PFET,
      "It shortens the nsc box on the inner ring's top side to end at x = 3.180 um (11 cuts, 3.57 um of 6.65 um).",
      [shorten("nsc", PFET_INNER[1][1], 3.180)]),
+    ("mirror_substrate_left_contacts", MIRROR, "It removes the psc box along the left side of the substrate ring.",
+     [remove("psc", MIRROR_SUBSTRATE_CONTACTS[LEFT])]),
+    ("mirror_substrate_right_partial_under", MIRROR,
+     "It cuts the psc box on the substrate ring's right side back to end at y = 0.620 um (7 cuts, 2.21 um of 4.79 um).",
+     [lower("psc", MIRROR_SUBSTRATE_CONTACTS[RIGHT], 0.620)]),
+    ("mirror_substrate_right_partial_over", MIRROR,
+     "It cuts the psc box on the substrate ring's right side back to end at y = 0.960 um (8 cuts, 2.55 um of 4.79 um).",
+     [lower("psc", MIRROR_SUBSTRATE_CONTACTS[RIGHT], 0.960)]),
 ]
 
-# this case sits just over the limit, so the check must accept it
+# these cases sit just over the limit, so the check must accept them
 PASSING = {"pfet_inner_top_partial_over": "Deliberate test edit for the DTMOS ring and strap check. "
-                                          "The check is expected to pass it.\n"}
+                                          "The check is expected to pass it.\n",
+           "mirror_substrate_right_partial_over": "Deliberate test edit for the tap ring check. "
+                                                  "The check is expected to pass it.\n"}
 
 
 def apply(name, script, edits):
@@ -134,7 +153,7 @@ def main():
         clean = (BUILT / f"{cell}.tcl").read_text().splitlines(keepends=True)
         broken = apply(name, clean, edits)
         diff = difflib.unified_diff(clean, broken, f"a/{cell}.tcl", f"b/{cell}.tcl")
-        head = PASSING.get(name, NOTE) + f"Cell {cell}. {change}\n"
+        head = PASSING.get(name, RING_NOTE if cell == MIRROR else NOTE) + f"Cell {cell}. {change}\n"
         (HERE / f"{name}.patch").write_text(head + "".join(diff))
         print(f"{name}.patch")
 

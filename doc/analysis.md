@@ -42,7 +42,7 @@ Capacitances per um of width come from one ngspice operating point of every grid
 
 ## Junction check
 
-`python3 -m northresh_cells.analysis junction` simulates every DTMOS device of the sized op-amp with its gate and body on one node, at 0.25 V and 0.5 V of source-body forward bias and 0.25 V from drain to source, at the six corners (one ngspice process for each of tt, ss and ff, holding both temperatures). The body current of M10 (27 fingers of 5/2 um) printed by that command is shown below.
+`python3 -m northresh_cells.analysis junction` simulates every DTMOS device of the sized op-amp with its gate and body on one node, at 0.25 V and 0.5 V of source-body forward bias and 0.25 V from drain to source, at the six corners (one ngspice process for each of tt, ss and ff, holding both temperatures). The body current of M10 (27 fingers of 5/2 um, in the sizing before M11 went to 60 times) printed by that command is shown below.
 
 | forward bias | 0 C, every process | 70 C, every process | body over drain current, ss 70 C |
 |---|---|---|---|
@@ -67,53 +67,53 @@ The pair's headroom is scored with the rows. It is the source-drain voltage of M
 | M6, M9 | mirror diodes | nfet | 80 | 0.5 | 8 |
 | M7, M8 | mirrors | nfet | 80 | 0.5 | 8 |
 | M2, M3 | fold mirror | DTMOS pfet | 10 | 8 | 2 |
-| M10 | output | DTMOS pfet | 135 | 2 | 27 |
+| M10 | output | DTMOS pfet | 205 | 2 | 41 |
 | M13 | bias leg | DTMOS pfet | 10 | 4 | 2 |
 | M14 | sink diode | nfet | 20 | 1 | 2 |
-| M11 | output sink | nfet | 800 | 1 | 80 |
+| M11 | output sink | nfet | 1200 | 1 | 120 |
 
-IBIAS is 20 nA and the Miller capacitor 1.10 pF. Predicted figures from `python3 -m northresh_cells.analysis size`:
+IBIAS is 20 nA and the Miller capacitor 1.05 pF. M11 is 60 times M14 (`SINK_RATIOS`), set from the output pole below. Predicted figures from `python3 -m northresh_cells.analysis size`:
 
 | corner | tail (nA) | M10 (nA) | VSG of M4 (mV) | VSD of M4 (mV) | gain (dB) | UGF (kHz) | PM (deg) | IDD (uA) | Vos (mV) | 3 sigma (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_cold | 19.4 | 773 | 119 | 138 | 66.7 | 40.3 | 70.2 | 0.851 | -0.05 | 8.5 |
-| tt_hot | 20.3 | 823 | -27 | 98 | 63.9 | 32.6 | 71.0 | 0.906 | -0.08 | 9.3 |
-| ss_cold | 17.9 | 756 | 184 | 182 | 67.7 | 39.1 | 70.2 | 0.830 | -0.11 | 8.0 |
-| ss_hot | 19.8 | 807 | 48 | 151 | 65.7 | 34.5 | 69.6 | 0.888 | -0.10 | 8.7 |
-| ff_cold | 19.9 | 790 | 49 | 91 | 65.0 | 38.0 | 71.2 | 0.870 | -0.03 | 9.1 |
-| ff_hot | 20.9 | 848 | -104 | 44 | 57.4 | 25.0 | 77.1 | 0.934 | 0.06 | 10.0 |
+| tt_cold | 19.4 | 1159 | 119 | 138 | 66.7 | 41.0 | 71.8 | 1.238 | -0.05 | 8.5 |
+| tt_hot | 20.3 | 1234 | -27 | 98 | 63.9 | 33.2 | 72.6 | 1.317 | -0.07 | 9.3 |
+| ss_cold | 17.9 | 1134 | 184 | 182 | 67.7 | 39.8 | 71.7 | 1.208 | -0.10 | 8.0 |
+| ss_hot | 19.8 | 1210 | 48 | 151 | 65.7 | 35.1 | 71.2 | 1.291 | -0.10 | 8.7 |
+| ff_cold | 19.9 | 1185 | 49 | 91 | 65.0 | 38.7 | 72.8 | 1.265 | -0.03 | 9.1 |
+| ff_hot | 20.9 | 1272 | -104 | 44 | 57.3 | 25.4 | 78.4 | 1.358 | 0.09 | 10.0 |
 
 At +50 mV and -50 mV common mode, and the pair's headroom at 0.45 V and -50 mV, from the same command:
 
 | corner | +50 mV, gain/UGF/PM | -50 mV, gain/UGF/PM | VSD of M4, 0.45 V, -50 mV (mV) | 3 V_t (mV) |
 |---|---|---|---|---|
-| tt_cold | 66.7 / 39.1 / 70.5 | 66.5 / 39.8 / 70.6 | 67.6 | 70.6 |
-| tt_hot | 63.9 / 33.5 / 70.2 | 62.2 / 28.2 / 74.6 | 37.8 | 88.7 |
-| ss_cold | 67.6 / 28.4 / 72.3 | 67.6 / 41.4 / 69.8 | 109.7 | 70.6 |
-| ss_hot | 65.5 / 34.3 / 69.7 | 65.1 / 33.7 / 70.3 | 81.6 | 88.7 |
-| ff_cold | 65.1 / 38.5 / 70.8 | 63.6 / 33.0 / 74.7 | 29.3 | 70.6 |
-| ff_hot | 59.2 / 31.0 / 72.4 | 51.7 / 13.8 / 84.2 | 10.5 | 88.7 |
+| tt_cold | 66.7 / 39.8 / 72.0 | 66.5 / 40.6 / 72.2 | 67.6 | 70.6 |
+| tt_hot | 63.9 / 34.1 / 71.8 | 62.2 / 28.7 / 76.1 | 37.8 | 88.7 |
+| ss_cold | 67.6 / 28.9 / 73.2 | 67.6 / 42.2 / 71.3 | 109.7 | 70.6 |
+| ss_hot | 65.5 / 34.9 / 71.2 | 65.1 / 34.4 / 71.9 | 81.6 | 88.7 |
+| ff_cold | 65.1 / 39.2 / 72.3 | 63.6 / 33.6 / 76.1 | 29.3 | 70.6 |
+| ff_hot | 59.1 / 31.6 / 74.0 | 51.6 / 14.0 / 85.0 | 10.5 | 88.7 |
 
-The one predicted miss is the unity-gain frequency at ff_hot with -50 mV (13.8 kHz). The model is pessimistic there, as it was for the first sizing, and the schematic gives 22.8 kHz (doc/opamp.md). The headroom target is met at ss_cold only.
+The one predicted miss is the unity-gain frequency at ff_hot with -50 mV (14.0 kHz). The model is pessimistic there, as it was for the first sizing, and the schematic gives 22.4 kHz (doc/opamp.md). The headroom target is met at ss_cold only.
 
 `python3 -m northresh_cells.analysis size --simulate` runs the same devices in ngspice, as plain PDK fingers with an ideal Miller capacitor, as a buffer at analog ground with the loop broken by 1 GH and 1 F:
 
 | corner | tail (nA) | gain (dB) | UGF (kHz) | PM (deg) | IDD (uA) | Vout - Vin (mV) |
 |---|---|---|---|---|---|---|
-| tt_cold | 19.2 | 61.8 | 35.6 | 59.7 | 0.848 | -0.15 |
-| tt_hot | 20.3 | 59.9 | 32.3 | 59.8 | 0.909 | -0.09 |
-| ss_cold | 17.3 | 60.1 | 31.7 | 60.4 | 0.826 | -0.36 |
-| ss_hot | 19.6 | 56.8 | 31.4 | 58.5 | 0.878 | -0.31 |
-| ff_cold | 19.9 | 61.7 | 36.2 | 61.2 | 0.870 | -0.06 |
-| ff_hot | 21.1 | 56.7 | 29.9 | 65.0 | 0.949 | 0.05 |
+| tt_cold | 19.2 | 61.3 | 35.3 | 62.3 | 1.233 | -0.16 |
+| tt_hot | 20.3 | 59.0 | 32.1 | 62.4 | 1.321 | -0.15 |
+| ss_cold | 17.3 | 59.6 | 31.3 | 62.7 | 1.202 | -0.38 |
+| ss_hot | 19.6 | 55.2 | 31.1 | 61.1 | 1.277 | -0.62 |
+| ff_cold | 19.9 | 61.2 | 36.0 | 63.8 | 1.264 | -0.06 |
+| ff_hot | 21.1 | 56.3 | 29.7 | 67.1 | 1.380 | 0.06 |
 
-The hand model runs 0.7 to 7.6 dB high in gain, 10 to 12 degrees high in phase margin, and 13 percent high in unity-gain frequency at tt_cold, falling to 16 percent low at ff_hot. tests/test_analysis_sizing.py holds the comparison at tt_cold and ss_cold. The tail current at ss_cold and the supply current agree within 15 percent, and the unity-gain frequency and phase margin within 25 percent. The DC gain (66.7 dB predicted, 61.8 dB simulated) misses its 3.5 dB tolerance and stays as a listed miss, because the drain term under-predicts the output conductance of the short devices (the pfet gds case of tests/test_analysis_fits.py is a listed miss for the same reason).
+The hand model runs 1.0 to 10.5 dB high in gain, 9 to 11 degrees high in phase margin, and 16 percent high in unity-gain frequency at tt_cold, falling to 15 percent low at ff_hot. tests/test_analysis_sizing.py holds the comparison at tt_cold and ss_cold. The tail current at ss_cold and the supply current agree within 15 percent, and the unity-gain frequency and phase margin within 25 percent. The DC gain (66.7 dB predicted, 61.3 dB simulated) misses its 3.5 dB tolerance and stays as a listed miss, because the drain term under-predicts the output conductance of the short devices (the pfet gds case of tests/test_analysis_fits.py is a listed miss for the same reason).
 
 ## Poles
 
 `python3 -m northresh_cells.analysis poles` takes the poles of the op-amp as the generalized eigenvalues of the hand model's conductance and capacitance matrices, and names each pole by the node whose added capacitance (10 fF) moves it most. With `--simulate` the same matrices are fitted to ngspice on the schematic netlist: the loop is broken by 1 GH and 1 F, 1 A of AC current is put into each node in turn, the admittance matrix is fitted as G + jwC from 1 kHz to 1 MHz, and the 10 fF is added in the netlist to name the simulated poles the same way. ngspice's pz analysis did not converge on this circuit (iteration limit on kit fingers, no result in 15 minutes on the schematic). The fitted poles and zeros give the simulated phase margin within 0.1 degree. `--mim low` scales the Miller capacitor by 0.872, the ratio of one kit unit at the low and nominal MIM settings (159.13 fF against 182.41 fF for 9.4 um).
 
-Poles from `python3 -m northresh_cells.analysis poles --simulate`, hand / ngspice. The dominant pole is in Hz, gm10/Cc in MHz and the rest in kHz. The last row adds `--mim low --corner ss_hot`.
+Poles from `python3 -m northresh_cells.analysis poles --simulate` on the sizing with M11 at 40 times M14 and 1.10 pF (commit d455256), hand / ngspice. The dominant pole is in Hz, gm10/Cc in MHz and the rest in kHz. The last row adds `--mim low --corner ss_hot`.
 
 | corner | dominant o1 | b14 | d4 | d5 | output | tail | d2 | ibias | gm10/Cc | UGF (kHz) | PM (deg) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -128,6 +128,23 @@ Poles from `python3 -m northresh_cells.analysis poles --simulate`, hand / ngspic
 The UGF and phase margin in this table are those of the broken loop with an ideal INN, which is what the hand model computes. The hand model places the dominant pole 1.5 to 2.8 times too low, because its drain term under-predicts the output conductance at o1 (5.9 nS against 12.1 nS at ss_hot). It places the mirror poles 1.4 to 2.9 times too high, because the capacitance fixture holds almost no gate overlap (about 1e-18 F/um against about 0.25 fF/um of gate-drain coupling in ngspice) and its values come from one bias point, which leaves out the forward-biased DTMOS junctions (63 fF at d2 against 175 fF). The two mirror poles at d4 and d5 are nearly equal in the hand model and share both nodes, while ngspice keeps them apart. tests/test_analysis_poles.py compares every named pole and gm10/Cc at ss_hot and ff_hot within 30 percent. It catches a doubled pole, the d4 pole reported as d5's and capacitance moved from one node to another, and seven figures stay as listed misses (the dominant pole, d4, d5, d2 and gm10/Cc at ss_hot, and d4 and d2 at ff_hot).
 
 At ss_hot with the MIM low the pole that sets the phase margin is the NMOS mirror pole at d5 (135 kHz in ngspice), which takes 14.7 degrees at 35.6 kHz. The output pole takes 8.3 degrees, the fold mirror pole at d2 7.3 degrees, and the bias and sink diodes about 3 degrees each. The d4 pole is nearly cancelled by a zero at 121 kHz, and the pole of the sink mirror's gate at 26.7 kHz by a zero at 29.8 kHz.
+
+## Output stage
+
+M11's current sets the output pole, gm10 over the 10 pF load, and nothing else in the loop needs it. The slew of a 10 mV step does not: the buffer's time constant is 1/(2 pi UGF), about 5 us at 32 kHz, so a 10 mV step asks at most 2 mV/us. The first stage can slew its 20 nA tail into 1.05 pF at 19 mV/us and M11 its 1.2 uA into 10 pF at 120 mV/us, so neither limits. The ratio is set from the phase budget at ff_cold, the corner of the highest unity-gain frequency and the least margin. With M11 at 40 times M14 the poles of `python3 -m northresh_cells.analysis poles --simulate --corner ff_cold` took, at 36.4 kHz, 11.0 degrees at d5, 5.4 at d2, 3.2 at b14, 2.3 at ibias and 1.0 at d4 and the zero, 22.9 degrees in all, and the output pole at 297 kHz took 7.0 degrees, for 61.2 degrees in the fitted loop and 58.1 on the loop bench. For 60 degrees on the bench with about 1.5 degrees to spare, the output pole may take no more than 5 degrees, so it must lie above 36.4 kHz / tan(5 deg) = 416 kHz. gm10 follows M10's current, so the ratio must rise by 416 / 297 = 1.40, from 40 to 56, and the search takes 60. The same command on the product gives the output pole at 405 kHz and 5.1 degrees at ff_cold, and the loop bench 61.2 degrees. The cost is 0.4 uA of supply current (1.38 uA at ff_hot against 0.95 uA).
+
+Poles of the product (M11 at 60 times, 1.05 pF) from the same command, ngspice side only, in kHz:
+
+| corner | d5 | output | d2 | b14 | UGF | PM (deg) | phase at d5 (deg) |
+|---|---|---|---|---|---|---|---|
+| tt_cold | 168 | 387 | 347 | 21.3 | 35.3 | 62.4 | 11.9 |
+| tt_hot | 150 | 347 | 302 | 18.1 | 32.2 | 62.5 | 12.1 |
+| ss_cold | 148 | 373 | 297 | 21.2 | 31.4 | 62.8 | 11.9 |
+| ss_hot | 138 | 333 | 270 | 18.0 | 31.5 | 61.0 | 12.9 |
+| ff_cold | 185 | 405 | 383 | 21.3 | 36.0 | 63.9 | 11.0 |
+| ff_hot | 184 | 362 | 345 | 18.6 | 29.7 | 67.2 | 9.2 |
+
+The b14 pole lies below the unity-gain frequency but a zero 12 percent above it leaves only about 3 degrees of it.
 
 ## Headroom against common mode and supply
 

@@ -22,10 +22,10 @@ The sizes come from `python3 -m northresh_cells.analysis size`, which writes cel
 | M6, M9 | mirror diodes | nfet | 80 | 0.5 | 8 |
 | M7, M8 | mirrors | nfet | 80 | 0.5 | 8 |
 | M2, M3 | fold mirror | DTMOS pfet | 10 | 8 | 2 |
-| M10 | output | DTMOS pfet | 135 | 2 | 27 |
+| M10 | output | DTMOS pfet | 205 | 2 | 41 |
 | M14 | sink diode | nfet | 20 | 1 | 2 |
-| M11 | output sink | nfet | 800 | 1 | 80 |
-| Miller capacitor | | cap_mim_m3_1 | 1.10 pF | | 6 units |
+| M11 | output sink | nfet | 1200 | 1 | 120 |
+| Miller capacitor | | cap_mim_m3_1 | 1.05 pF | | 6 units |
 
 ## Schematic
 
@@ -38,11 +38,11 @@ The schematic cells/ulv_opamp/ulv_opamp.sch is typed out by `python3 cells/ulv_o
 | XLOADA | current_mirror_n_w80_l0p5_f8_r1_o1 | M6, M7 | d4 to d2 |
 | XLOADB | current_mirror_n_w80_l0p5_f8_r1_o1 | M9, M8 | d5 to o1 |
 | XFOLD | current_mirror_dp_w10_l8_f2_r1_o1 | M2, M3 | d2 to o1 |
-| XOUT | dtmos_pfet_w135_l2_f27 | M10 | gate on o1, drain on OUT |
-| XSINK | current_mirror_n_w20_l1_f2_r40_o1 | M14, M11 | b14 to OUT |
-| XMILLER | mim_array_w9p4_l9p4_r2_c3 | Miller capacitor, 1.10 pF | top plate on o1, bottom plate on OUT |
+| XOUT | dtmos_pfet_w205_l2_f41 | M10 | gate on o1, drain on OUT |
+| XSINK | current_mirror_n_w20_l1_f2_r60_o1_y2 | M14, M11, in two rows | b14 to OUT |
+| XMILLER | mim_array_w9p2_l9p2_r2_c3 | Miller capacitor, 1.05 pF | top plate on o1, bottom plate on OUT |
 
-The bottom plate of the MIM array carries most of its parasitic capacitance to the substrate, so it sits on OUT, the low-impedance node. `make opamp` writes the netlist with `xschem -n -s -q -x` into build/opamp/xschem and appends the primitives' subcircuits to make build/opamp/ulv_opamp.spice, which signoff/opamp.toml reads as the schematic of ulv_opamp. The committed schematic is compared with a fresh copy from the script by signoff's rebuilt check.
+The bottom plate of the MIM array carries most of its parasitic capacitance to the substrate, so it sits on OUT, the low-impedance node. `make opamp` writes the netlist with `xschem -n -s -q -x` into build/opamp/xschem and appends the primitives' subcircuits to make build/opamp/ulv_opamp.spice, which signoff/opamp.toml reads as the schematic of ulv_opamp. The committed schematic is compared with a fresh copy from the script by signoff's rebuilt check. A mirror is taken from the catalogue in one row or folded into rows (a trailing _yN), whichever the catalogue lists.
 
 ## Benches
 
@@ -59,59 +59,110 @@ Every bench is a plain ngspice deck in benches/opamp that instantiates ulv_opamp
 | cmrr, psrr | small-signal at DC | cmrr_db, psrr_db |
 | startup | buffer at analog ground, OUT started at VDD, 200 us transient | settle_error_mv = \|V(OUT) - V(INP)\| at the end |
 
-The project adds rows of its own to signoff/opamp.toml. dc_gain_cm50, ugf_cm50 and phase_margin_cm50 hold the loop bench at +50 mV and -50 mV common mode at all six corners to the limits of the locked rows, because the memristor tile drives its buffers with 50 mV. The tail has the least headroom at ss_cold with +50 mV, and the pair at ff_hot with -50 mV (design review R2 and T2). startup_settle holds the buffer released from VDD at ff_hot to 1 mV of its input (design review R1). All four fail for want of a layout and stand under the locked pending rows of dc_gain, ugf, phase_margin and startup_settle, while signoff holds the schematic to each of them. The headroom bench is read by tests/test_opamp_headroom.py, not by a row.
+The project adds rows of its own to signoff/opamp.toml. dc_gain_cm50, ugf_cm50 and phase_margin_cm50 hold the loop bench at +50 mV and -50 mV common mode at all six corners to the limits of the locked rows, because the memristor tile drives its buffers with 50 mV. The tail has the least headroom at ss_cold with +50 mV, and the pair at ff_hot with -50 mV (design review R2 and T2). startup_settle holds the buffer released from VDD at ff_hot to 1 mV of its input (design review R1). The headroom bench is read by tests/test_opamp_headroom.py, not by a row.
 
-## Figures on the schematic
+## Layout
 
-From `signoff run -j 4 -v signoff/opamp.toml` (build/signoff/opamp/spec/values.csv), on the schematic netlist of the sizing above:
+`make opamp` lays the op-amp out whole. cells/ulv_opamp/layout.py reads the same sizing table and catalogue as the schematic script, places the eight catalogue cells as subcells and routes them, and writes a Magic Tcl script (build/opamp/ulv_opamp.tcl). Magic writes build/opamp/ulv_opamp.mag and its GDS, which signoff/opamp.toml reads with the primitives' folder as mag_path and `parasitics = "rc"`. doc/ulv_opamp_layout.png is written from the GDS by `$PYTHON_EXE cells/ulv_opamp/picture.py build/opamp/ulv_opamp.gds doc/ulv_opamp_layout.png`.
+
+![ulv_opamp layout](ulv_opamp_layout.png)
+
+| row, bottom to top | cells |
+|---|---|
+| 1 | XSINK, M14 and M11 folded into two rows of 102 um |
+| 2 | XLOADA and XLOADB side by side, their diodes symmetric about the pair's axis |
+| 3 | XPAIR, the cross-quad ABBA pair |
+| 4 | XBIAS, tail, bias diode and bias leg in one well |
+| 5 | XFOLD |
+| 6 | XOUT, M10 |
+| beside rows 2 to 5 | XMILLER, clear of the pair by 5.5 um |
+
+Every cell keeps its own rings, and a substrate tap ring on VSS with metal1 over its contacts surrounds the block. Metal1 and metal2 stay inside the cells, metal3 runs up and down and metal4 across, so no route crosses a cell's own wiring. No signal crosses the input pair but its own nets (d4, d5, tail, INP and INN). d4 and d5 leave the pair 5.2 um either side of its axis and run 5.1 um down, 6.0 um across on metal4 and 9.3 um down to the diodes. DA's metal2 bus runs over DB inside the pair, so d5 leaves DB on 3.1 um of metal1 where d4 takes metal3. The first-stage node d2 and the bias leg b14 go round the left of the pair on metal3 columns, o1 round its right, and OUT on a column beyond the Miller array. The supply straps are 1 um of metal3 (VDD, 1.4 uA at most) and the metal1 ring (VSS). Their width is set by the drawing rules, not by current. The pins lie on metal at the block's edge in the top cell: INP, INN and IBIAS on metal4 at the left, OUT and VDD on metal3, VSS on the ring's metal1. The script checks its own wires for two nets that meet and stops with the pair named.
+
+The block measures 16,053 um2, over the 10,000 um2 aimed at and under the stretch row's 30,000 um2. The gaps of 6 um between rows and the two routing columns take most of the difference.
+
+## Figures on the schematic and after extraction
+
+From `signoff run -j 4 -v signoff/opamp.toml`, the schematic's figures (`spec/values.csv`, netlist schematic) and the extracted layout's (netlist extracted, Magic's R and C) at commit cd8c6f5, schematic / extracted:
 
 | corner | gain (dB) | UGF (kHz) | PM (deg) | IDD (uA) | high margin (mV) | low margin (mV) | CMRR (dB) | PSRR (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt_cold | 61.8 | 35.7 | 59.7 | 0.848 | 2.03 | 0.001 | 70.0 | 56.0 |
-| tt_hot | 59.9 | 32.6 | 59.8 | 0.910 | 2.42 | 0.135 | 71.0 | 58.5 |
-| ss_cold | 60.1 | 28.6 | 63.1 | 0.826 | 3.43 | 0.001 | 51.6 | 44.5 |
-| ss_hot | 56.9 | 28.8 | 61.1 | 0.884 | 3.87 | 0.019 | 70.5 | 53.7 |
-| ff_cold | 61.7 | 40.6 | 58.1 | 0.870 | 1.46 | 0.009 | 87.2 | 59.9 |
-| ff_hot | 56.7 | 33.6 | 62.2 | 0.949 | 1.80 | 0.939 | 72.3 | 56.9 |
+| tt_cold | 61.3 / 61.3 | 35.3 / 32.7 | 62.4 / 59.3 | 1.234 / 1.234 | 2.01 / 2.08 | 0.001 / 0.001 | 69.9 / 69.9 | 55.8 / 55.8 |
+| tt_hot | 59.0 / 59.0 | 32.2 / 29.9 | 62.4 / 59.6 | 1.323 / 1.323 | 2.62 / 2.70 | 0.137 / 0.138 | 68.4 / 68.3 | 57.9 / 57.9 |
+| ss_cold | 59.6 / 59.6 | 28.3 / 26.5 | 65.2 / 62.2 | 1.203 / 1.203 | 3.41 / 3.48 | 0.001 / 0.001 | 51.3 / 51.3 | 44.4 / 44.4 |
+| ss_hot | 55.2 / 55.2 | 28.5 / 26.6 | 63.5 / 60.7 | 1.285 / 1.285 | 4.40 / 4.47 | 0.019 / 0.019 | 66.6 / 66.6 | 52.4 / 52.4 |
+| ff_cold | 61.2 / 61.2 | 40.1 / 36.8 | 61.2 / 58.1 | 1.264 / 1.264 | 1.44 / 1.51 | 0.009 / 0.009 | 86.7 / 87.0 | 59.6 / 59.6 |
+| ff_hot | 56.3 / 56.3 | 33.2 / 30.6 | 64.8 / 62.3 | 1.380 / 1.380 | 1.91 / 1.98 | 0.951 / 0.952 | 71.0 / 71.2 | 56.5 / 56.5 |
 
-The same run at +50 mV and -50 mV common mode, gain (dB) / UGF (kHz) / PM (deg):
+At +50 mV and -50 mV common mode, gain (dB) / UGF (kHz) / PM (deg), schematic and extracted:
 
-| corner | +50 mV | -50 mV |
-|---|---|---|
-| tt_cold | 61.1 / 35.1 / 59.6 | 61.4 / 34.4 / 61.3 |
-| tt_hot | 59.1 / 33.9 / 58.2 | 58.7 / 28.5 / 64.4 |
-| ss_cold | 59.0 / 21.9 / 65.8 | 60.1 / 29.9 / 63.0 |
-| ss_hot | 55.3 / 29.0 / 60.8 | 56.9 / 27.6 / 62.7 |
-| ff_cold | 61.4 / 42.3 / 56.4 | 60.2 / 34.5 / 63.8 |
-| ff_hot | 57.1 / 38.4 / 57.2 | 53.1 / 22.8 / 72.2 |
+| corner | +50 mV, schematic | +50 mV, extracted | -50 mV, schematic | -50 mV, extracted |
+|---|---|---|---|---|
+| tt_cold | 60.6 / 34.6 / 62.2 | 60.6 / 32.0 / 59.2 | 60.9 / 34.0 / 63.9 | 60.9 / 31.5 / 60.9 |
+| tt_hot | 58.2 / 33.5 / 60.9 | 58.2 / 31.0 / 58.2 | 57.9 / 28.1 / 66.7 | 57.9 / 26.1 / 64.1 |
+| ss_cold | 58.4 / 21.6 / 67.0 | 58.4 / 20.3 / 64.3 | 59.6 / 29.6 / 65.2 | 59.6 / 27.7 / 62.2 |
+| ss_hot | 53.6 / 28.6 / 63.2 | 53.6 / 26.7 / 60.4 | 55.3 / 27.3 / 64.9 | 55.3 / 25.5 / 62.3 |
+| ff_cold | 61.0 / 41.8 / 59.5 | 61.0 / 38.2 / 56.4 | 59.6 / 34.1 / 66.4 | 59.6 / 31.3 / 63.5 |
+| ff_hot | 56.6 / 38.0 / 60.2 | 56.6 / 34.8 / 57.5 | 52.6 / 22.4 / 73.6 | 52.6 / 20.9 / 71.5 |
 
-Offset under mismatch, 30 fixed-seed samples at each corner, mean plus 3 sigma of vos_mv and of vos_neg_mv:
+startup_settle reads 0.026 mV on the schematic and 0.024 mV extracted at ff_hot. Offset under mismatch, 30 fixed-seed samples at each corner, mean plus 3 sigma, schematic / extracted:
 
 | corner | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| vos_mv | 8.03 | 8.26 | 7.61 | 7.25 | 8.46 | 9.40 |
-| vos_neg_mv | 7.82 | 8.26 | 7.85 | 8.58 | 8.05 | 8.87 |
+| vos_mv | 8.04 / 5.59 | 8.23 / 5.58 | 7.62 / 5.24 | 6.97 / 4.50 | 8.48 / 5.85 | 9.45 / 6.30 |
+| vos_neg_mv | 7.86 / 7.16 | 8.35 / 7.43 | 7.91 / 7.24 | 8.95 / 8.13 | 8.08 / 7.28 | 8.92 / 7.65 |
 
-Every binding row and every common-mode row is met on the schematic at every corner. The worst margins are:
+The extracted netlist numbers its devices otherwise, so its mismatch draws differ from the schematic's, and the two offset rows are not a comparison of the same samples.
 
-| row | limit | worst | corner | margin |
-|---|---|---|---|---|
-| dc_gain | at least 45 dB | 56.7 dB | ff_hot | 11.7 dB |
-| ugf | at least 20 kHz | 28.6 kHz | ss_cold | 8.6 kHz |
-| phase_margin | at least 50 deg | 58.1 deg | ff_cold | 8.1 deg |
-| supply_current | at most 2 uA | 0.949 uA | ff_hot | 1.05 uA |
-| offset | at most 15 mV | 9.40 mV | ff_hot | 5.60 mV |
-| offset_neg | at most 15 mV | 8.87 mV | ff_hot | 6.13 mV |
-| swing_high | at most 100 mV | 3.87 mV | ss_hot | 96.1 mV |
-| swing_low | at most 100 mV | 0.94 mV | ff_hot | 99.1 mV |
-| dc_gain_cm50 | at least 45 dB | 53.0 dB | ff_hot, -50 mV | 8.0 dB |
-| ugf_cm50 | at least 20 kHz | 21.9 kHz | ss_cold, +50 mV | 1.9 kHz |
-| phase_margin_cm50 | at least 50 deg | 56.4 deg | ff_cold, +50 mV | 6.4 deg |
-| startup_settle | at most 1 mV | 0.018 mV | ff_hot | 0.98 mV |
+Every binding row and every row of the project's own is met after extraction at every corner, so the op-amp's rows leave signoff/pending. The extraction takes 1.5 to 2.6 kHz from the unity-gain frequency and 2.5 to 3.1 degrees from the phase margin and leaves the DC figures as they were. Both come from the capacitance of o1, which the extracted netlist gives as 228 fF: 141 fF to VSS, 52 fF to OUT (in parallel with the Miller capacitor) and 26 fF to VDD. Most of the part to VSS is the n-well of M10, which is the gate's own net in a DTMOS device and is not in the PDK's device model. The thinnest row after extraction is ugf_cm50 at ss_cold with +50 mV, 20.3 kHz against 20 kHz, where the tail is short of headroom (next section).
 
-At ss_hot with the MIM at its low setting the phase margin of the broken loop is 55.0 degrees at 35.6 kHz. The NMOS mirror pole at d5 (135 kHz) takes the most phase, 14.7 degrees, the output pole (244 kHz) 8.3 degrees and the fold mirror pole at d2 (276 kHz) 7.3 degrees (`python3 -m northresh_cells.analysis poles --simulate --mim low --corner ss_hot`, doc/analysis.md).
+| net | wiring and well capacitance, extracted (fF) | to VSS (fF) |
+|---|---|---|
+| o1 | 227.6 | 141.5 |
+| OUT | 264.2 | 135.6 |
+| d4 | 39.5 | 20.4 |
+| d5 | 36.5 | 19.1 |
 
-The thinnest row is the unity-gain frequency at ss_cold with +50 mV common mode. There the tail keeps about 29 mV of source-drain voltage and 12.6 nA of its 19.2 nA, because the pair's source sits 0.2 V above its gates (sizing figures in doc/analysis.md). At ff_hot with -50 mV the pair itself is short of headroom, which the next section treats.
+The figures are read from build/signoff/opamp/netlists/ulv_opamp.spice by `northresh_cells.netlist.net_capacitance`. signoff itself prints only the whole block's wiring, ulv_opamp.wiring_fF = 872 fF. For o1 a hand estimate from the drawn wires (`wiring_estimate` in cells/ulv_opamp/layout.py: area and perimeter of every routed wire, the cell buses on o1 and the n-well of M10, with the substrate capacitances of Magic's sky130A tech file) gives 134.3 fF against 141.5 fF extracted to VSS. tests/test_opamp_layout.py holds the two within a factor of 1.5 and fails a doubled estimate.
+
+## Margins
+
+The design aims at 20 percent margin on every binding row at its worst locked corner on the schematic, with the offset rows at 11 mV from 300 samples. The common-mode rows and the crossings must still be met. The only lever that moved the worst phase margin (58.1 degrees at ff_cold with M11 at 40 times M14) without breaking a common-mode row was the output stage's current, because the d5 mirror pole, the largest loss, is tied to the pair's headroom at ff_hot (doc/analysis.md). Trade on flat netlists of kit fingers, with ngspice over the six corners and +-50 mV (`/tmp` study decks, not kept):
+
+| M11 over M14 | worst locked PM (deg) | worst common-mode UGF (kHz) | IDD, ff_hot (uA) |
+|---|---|---|---|
+| 20 | 50.5 | 22.2 | 0.53 |
+| 30 | 55.3 | 22.0 | 0.75 |
+| 40 | 58.2 | 21.8 | 0.97 |
+| 60 | 61.7 | 21.3 | 1.40 |
+| 60, Cc 1.2 pF | 63.4 | 19.8 | 1.40 |
+| 40, NMOS mirrors 60 um | 62.0 | 19.5 | 0.97 |
+
+The product takes 60 times (`SINK_RATIOS` of the sizing script), with M10 at 41 fingers and Cc at 1.05 pF from the search. UGF times 10 pF over IDD at the corner of the least UGF (ss_cold) fell from 346 kHz pF/uA (28.6 kHz, 0.826 uA, M11 at 40 times) to 235 kHz pF/uA (28.3 kHz, 1.203 uA).
+
+| row | target | worst, schematic | corner | margin | worst, extracted | margin |
+|---|---|---|---|---|---|---|
+| dc_gain | 54 dB | 55.2 dB | ss_hot | 22.7 % | 55.2 dB | 22.7 % |
+| ugf | 24 kHz | 28.3 kHz | ss_cold | 41.5 % | 26.5 kHz | 32.5 % |
+| phase_margin | 60 deg | 61.2 deg | ff_cold | 22.4 % | 58.1 deg | 16.3 % |
+| supply_current | 1.6 uA | 1.380 uA | ff_hot | 31.0 % | 1.380 uA | 31.0 % |
+| offset, 300 samples | 11 mV | 8.94 mV | ff_hot | 40.4 % | not run | |
+| offset_neg, 300 samples | 11 mV | 9.03 mV | ss_hot | 39.8 % | not run | |
+| swing_high | 80 mV | 4.40 mV | ss_hot | 95.6 % | 4.47 mV | 95.5 % |
+| swing_low | 80 mV | 0.95 mV | ff_hot | 99.0 % | 0.95 mV | 99.0 % |
+
+Margins are against the limits (45 dB, 20 kHz, 50 degrees, 2 uA, 15 mV, 100 mV). Every target is met on the schematic. After extraction the phase margin at ff_cold falls to 58.1 degrees, 16 percent over the limit, and the target of 60 degrees is missed there by 1.9 degrees.
+
+## Offset at 300 samples
+
+`signoff sim -j 3 --out build/mc300/run60 signoff/opamp.toml offset --schematic --samples 300 --seed 1 --corner tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot` (6 minutes) gives mean plus 3 sigma of:
+
+| corner | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| vos_mv | 7.80 | 7.94 | 7.40 | 6.77 | 8.16 | 8.94 |
+| vos_neg_mv | 7.98 | 8.39 | 8.05 | 9.03 | 8.15 | 8.79 |
+
+Both stay under the 11 mV target at every corner. The 300-sample run on the extracted netlist was not made.
 
 ## Headroom of the input pair
 
@@ -143,23 +194,23 @@ Figures from `make crossings` on the schematic of the sizing above:
 
 | row | unit | ss_cold_low_supply | ff_hot_low_supply | ss_hot_mim_low | ff_hot_mim_high |
 |---|---|---|---|---|---|
-| dc_gain | dB | 54.5 | 54.1 | 56.9 | 56.7 |
-| ugf | kHz | 24.0 | 28.0 | 35.6 | 27.0 |
-| phase_margin | deg | 65.6 | 67.2 | 54.9 | 67.3 |
-| supply_current | uA | 0.798 | 0.934 | 0.884 | 0.949 |
-| swing_high | mV | 6.98 | 1.85 | 3.87 | 1.80 |
-| swing_low | mV | 0.000 | 0.940 | 0.019 | 0.939 |
-| startup_settle | mV | 0.83 | 0.018 | 0.89 | 0.018 |
+| dc_gain | dB | 54.2 | 53.7 | 55.3 | 56.3 |
+| ugf | kHz | 23.8 | 27.6 | 35.0 | 26.8 |
+| phase_margin | deg | 67.2 | 69.3 | 58.1 | 69.2 |
+| supply_current | uA | 1.163 | 1.357 | 1.285 | 1.380 |
+| swing_high | mV | 6.90 | 1.93 | 4.40 | 1.91 |
+| swing_low | mV | 0.000 | 0.953 | 0.019 | 0.951 |
+| startup_settle | mV | 0.85 | 0.011 | 1.20 | 0.026 |
 
-The four crossings meet every binding row and startup_settle at analog ground. With the common mode moved to +50 mV or -50 mV on top of a crossing, three cases miss the unity-gain frequency:
+The four crossings meet every binding row at analog ground. startup_settle, a row of ff_hot alone, reads 1.20 mV at ss_hot with the MIM low when the crossing runs it too. With the common mode moved to +50 mV or -50 mV on top of a crossing, three cases miss the unity-gain frequency:
 
 | crossing and common mode | UGF (kHz) | cause |
 |---|---|---|
 | ss_cold_low_supply, +50 mV | 13.9 | the tail keeps about 15 mV of its supply and runs near 8 nA |
-| ff_hot_low_supply, -50 mV | 15.6 | the pair keeps 16 mV of source-drain voltage and works in triode |
-| ff_hot_mim_high, -50 mV | 18.1 | the pair's headroom at ff_hot with 13 percent more Miller capacitance |
+| ff_hot_low_supply, -50 mV | 15.3 | the pair keeps 16 mV of source-drain voltage and works in triode |
+| ff_hot_mim_high, -50 mV | 18.0 | the pair's headroom at ff_hot with 13 percent more Miller capacitance |
 
-These stack two extremes beyond the crossings that the specification's ranges ask for, and the headroom section above shows why no pair size holds both ends at once. They stay listed here with their best figures. The first sizing of the op-amp (pair 60/0.35 um, mirrors 200/0.25 um) missed three of the crossings themselves at analog ground: 16.2 kHz at ff_hot_low_supply, 18.4 kHz at ff_hot_mim_high and 48.8 degrees at ss_hot_mim_low.
+These stack two extremes beyond the crossings that the specification's ranges ask for, and the headroom section above shows why no pair size holds both ends at once. They stay listed here with their best figures. The first sizing of the op-amp (pair 60/0.35 um, mirrors 200/0.25 um) missed three of the crossings themselves at analog ground: 16.2 kHz at ff_hot_low_supply, 18.4 kHz at ff_hot_mim_high and 48.8 degrees at ss_hot_mim_low. The figures above are from `make crossings` on the schematic of the present sizing. The crossings after extraction are not run yet.
 
 The startup error at the ss crossings is mostly the buffer's systematic offset, not a slow release. On the first sizing a copy of the startup deck run to 600 us gave the same error (-1.36 mV at ss_hot) at 200 us and at 400 us. That run was not repeated on the present sizing.
 
@@ -173,24 +224,24 @@ tests/test_opamp_hand.py compares the benches at tt_cold with the sizing script'
 
 | figure | predicted | bench | verdict |
 |---|---|---|---|
-| DC gain | 66.7 dB | 61.8 dB | listed miss, factor 1.76 |
-| unity-gain frequency | 40.3 kHz | 35.7 kHz | within 1.5 |
-| phase margin | 70.2 deg | 59.7 deg | within 1.5 |
-| supply current | 0.851 uA | 0.848 uA | within 1.5 |
-| high swing margin | 0.00 mV | 2.03 mV | listed miss |
+| DC gain | 66.7 dB | 61.3 dB | listed miss, factor 1.86 |
+| unity-gain frequency | 41.0 kHz | 35.3 kHz | within 1.5 |
+| phase margin | 71.8 deg | 62.4 deg | within 1.5 |
+| supply current | 1.238 uA | 1.234 uA | within 1.5 |
+| high swing margin | 0.00 mV | 2.01 mV | listed miss |
 | low swing margin | 0.000 mV | 0.001 mV | both under 0.1 mV |
 
 The gain runs high because the fitted drain term under-predicts the output conductance of the short devices (L = 0.5 um pair and mirrors), which the pfet gds case of tests/test_analysis_fits.py also shows. The high swing margin is zero in the model because M10, with 0.5 V on its gate, is far into strong inversion, where the weak-inversion law of equation (11) overstates its current many times, and the model leaves out the junction current of M10 that holds the first-stage output above VSS.
 
 ## Inverter output stage
 
-The reference paper drives M10 and M11 together from the first-stage output. The study keeps every primitive of the schematic, leaves the bias leg's output M13 without current (its drain on VDD) and puts M11 as plain PDK fingers of 10/1 um on the first-stage output in place of the sink mirror. It is a netlist variant typed out by `python3 cells/ulv_opamp/inverter.py build/opamp/ulv_opamp.spice FINGERS build/opamp/ulv_opamp_inverter.spice`, because the library holds no single plain nfet cell, and it was run outside CI with `signoff sim cells/ulv_opamp/inverter_study.toml loop supply --corner tt_cold,ss_cold,ff_hot --schematic` for 4, 16 and 64 fingers.
+The reference paper drives M10 and M11 together from the first-stage output. The study keeps every primitive of the schematic, leaves the bias leg's output M13 without current (its drain on VDD) and puts M11 as plain PDK fingers of 10/1 um on the first-stage output in place of the sink mirror. It is a netlist variant typed out by `python3 cells/ulv_opamp/inverter.py build/opamp/ulv_opamp.spice FINGERS build/opamp/ulv_opamp_inverter.spice`, because the library holds no single plain nfet cell, and it was run outside CI with `signoff sim cells/ulv_opamp/inverter_study.toml loop supply --corner tt_cold,ss_cold,ff_hot --schematic` for 4, 16 and 64 fingers (one copy of the configuration a finger count, pointing at its own netlist).
 
 | M11 | PM tt_cold (deg) | PM ss_cold (deg) | UGF ss_cold (kHz) | IDD ss_cold (uA) | IDD ff_hot (uA) |
 |---|---|---|---|---|---|
-| 4 fingers | 26.9 | 9.3 | 15.3 | 0.063 | 1.52 |
-| 16 fingers | 36.6 | 18.9 | 18.5 | 0.073 | 2.91 |
-| 64 fingers | 43.4 | 26.3 | 18.8 | 0.093 | 5.40 |
-| product, M11 mirrored from M14 | 59.7 | 63.1 | 28.6 | 0.826 | 0.949 |
+| 4 fingers | 29.8 | 11.9 | 16.6 | 0.065 | 1.86 |
+| 16 fingers | 39.6 | 21.7 | 19.9 | 0.077 | 3.60 |
+| 64 fingers | 46.6 | 29.3 | 20.2 | 0.102 | 6.80 |
+| product, M11 mirrored from M14 | 62.4 | 65.2 | 28.3 | 1.203 | 1.380 |
 
 The inverter's quiescent current is set by the trip point of M10 and M11 and so by the process alone. No width holds the phase margin at the cold corners, and from 16 fingers up the supply current at ff_hot breaks 2 uA. With M11 on its own bias leg the output current is a fixed multiple of IBIAS, and every row is met.
