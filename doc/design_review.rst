@@ -22,17 +22,17 @@ Findings
      - M11 driven from the M8/M9 mirror gate is a second signal path of opposite sign. With a 20 nA tail, Cc of 2 pF and 10 pF load the phase margin was 14 to 46 degrees, against 41 to 81 degrees with a quiet bias node. With the input overdriven the output rests 130 to 498 mV from VSS, and at ff and 70 C a buffer that starts at VDD stays there. On the M6/M7 gate the 1.4 pF of M11 puts a pole near 30 kHz.
      - high
      - M11 mirrors its own NMOS diode M14, fed by a DTMOS leg M13 on the gate of M12, so its current is a fixed multiple of IBIAS and carries no signal.
-     - The hand analysis keeps the fix. With the paper's inverter output stage on the sized first stage the output current spreads from 6 to 86 nA at ss_cold to 1.0 to 11.3 uA at ff_hot, no width holds 50 degrees at ss_cold, and from 8 fingers of M11 up the supply current at ff_hot exceeds 2 uA; with M13 and M14 the output current stays at 756 to 848 nA (doc/analysis.md, tests/test_analysis_sizing.py). ngspice on the schematic gives 6 to 22 degrees at ss_cold and 1.4 to 5.1 uA at ff_hot for 4 to 64 fingers (doc/opamp.md). On the schematic the loop bench meets its rows at six corners, the swing bench with 0.25 V of overdrive keeps both margins under 5 mV, and the startup bench (row startup_settle) settles the buffer released from VDD at ff_hot to 0.02 mV of its input (doc/opamp.md). Open: the same on the extracted layout.
+     - The hand analysis keeps the fix. With the paper's inverter output stage on the sized first stage the output current spreads from 6 to 86 nA at ss_cold to 1.0 to 11.3 uA at ff_hot, no width holds 50 degrees at ss_cold, and from 8 fingers of M11 up the supply current at ff_hot exceeds 2 uA; with M13 and M14 the output current stays at 756 to 848 nA (doc/analysis.md, tests/test_analysis_sizing.py). ngspice on the schematic gives 6 to 22 degrees at ss_cold and 1.4 to 5.1 uA at ff_hot for 4 to 64 fingers (doc/opamp.md). After extraction (``signoff run -j 4 -v signoff/opamp.toml`` at commit cd8c6f5) the loop bench meets its rows at six corners with 58.1 degrees at worst, the swing bench with 0.25 V of overdrive keeps both margins under 5 mV, and the startup bench (row startup_settle, binding) settles the buffer released from VDD at ff_hot to 0.024 mV of its input (doc/opamp.md).
    * - R2
      - With the inputs at analog ground the tail and the pair share 0.25 V. At ss and 0 C the tail kept 33 to 82 mV and 10 to 15 nA of a 20 nA bias, and 4 to 11 nA at +50 mV common mode. The unity-gain frequency then lands at 15 to 23 kHz against the 20 kHz row.
      - high
      - The sizing script predicts the tail current from the real tail voltage and the junction currents at ss and 0 C. Tail and diode are long, the pair runs at a source-gate voltage of at most 0.15 V there, the budget is 35 kHz at tt, and dummies in a DTMOS well sit on the well net.
-     - The sizing script predicts the tail current at ss_cold from the bias diode, the tail's real voltage and the junction current of its well (17.8 nA of 20 nA with 11.4 pA of junction current), and sizes the pair for 0.19 V of source-gate voltage there (raised from 0.15 V by T2 below). tests/test_analysis_sizing.py holds the predicted tail current within 15 percent of ngspice at ss_cold. The rows dc_gain_cm50, ugf_cm50 and phase_margin_cm50 hold the loop bench at +50 mV and -50 mV common mode at all six corners. On the schematic the worst is 21.9 kHz at ss_cold with +50 mV, where the tail keeps about 29 mV and 12.6 nA (``signoff run -j 4 -v signoff/opamp.toml``, doc/opamp.md). Open: the extracted layout.
+     - The sizing script predicts the tail current at ss_cold from the bias diode, the tail's real voltage and the junction current of its well (17.8 nA of 20 nA with 11.4 pA of junction current), and sizes the pair for 0.19 V of source-gate voltage there (raised from 0.15 V by T2 below). tests/test_analysis_sizing.py holds the predicted tail current within 15 percent of ngspice at ss_cold. The rows dc_gain_cm50, ugf_cm50 and phase_margin_cm50 hold the loop bench at +50 mV and -50 mV common mode at all six corners. After extraction the worst is 20.3 kHz at ss_cold with +50 mV and 52.6 dB at ff_hot with -50 mV, where the tail and the pair are short of headroom (``signoff run -j 4 -v signoff/opamp.toml`` at commit cd8c6f5, doc/opamp.md). The bias leg carries the 20 nA of M12 into M14, and M11 sinks 1.2 uA from it at every corner (IDD 1.20 to 1.38 uA).
    * - R3
      - The layout check asked for one closed ring that encloses the well and connects to the gate, but a DTMOS PMOS has an inner n-tap ring on the gate and an outer substrate ring on VSS. Coded literally it fails every correct cell. Coded for the strapped ring only, a cell with the VSS ring around the well of M10 removed passes LVS, DRC, every row and the check.
      - medium
      - The check requires both rings.
-     - The check ``python3 -m northresh_cells.checks.dtmos`` requires, for every device whose gate and body share a net, a closed inner ring on the gate's net and closed outer rings on VSS (and on VDD over the deep n-well), each with contacts on every side. tests/test_dtmos_check.py passes every DTMOS catalogue cell and fails 18 planted cases in tests/cases/dtmos (strap cut, inner, substrate and deep n-well rings removed or opened, ring sides without contacts), and a substrate ring 3 um out does not stand in for a removed one. Open: the tap_ring_missing and guard_ring_missing faults on the op-amp layout.
+     - The check ``python3 -m northresh_cells.checks.dtmos`` requires, for every device whose gate and body share a net, a closed inner ring on the gate's net and closed outer rings on VSS (and on VDD over the deep n-well), each with contacts on every side. tests/test_dtmos_check.py passes every DTMOS catalogue cell and fails 18 planted cases in tests/cases/dtmos (strap cut, inner, substrate and deep n-well rings removed or opened, ring sides without contacts), and a substrate ring 3 um out does not stand in for a removed one. ``make check-dtmos`` runs the check on the op-amp's GDS and schematic as well (93 DTMOS devices pass), and the faults tap_ring_missing and guard_ring_missing below are caught by it. The check matches devices to channels by position and net, so a plain device of the same size no longer hides a cut strap.
    * - R4
      - At the drive's zero crossing the tile current is set by the lag and offset of the voltage path. The first-cut op-amp lags 3.9 degrees at 2 kHz (pinch ratio 0.068) and 15 to 20 degrees at 8 kHz (0.26 to 0.34) against 0.05. An offset of 15 mV alone gives 0.3.
      - high
@@ -121,3 +121,51 @@ Findings T2 and T3 were then run on the schematic of the first sizing with the p
      - high
      - The crossings run on the schematic while the design is closed, and again after extraction.
      - ``make crossings`` on the schematic of the present sizing: 27.0 kHz at ff_hot with the MIM high, 54.9 degrees at ss_hot with the MIM low, and every binding row met at the two low-supply crossings (doc/opamp.md). Three cases that add +-50 mV common mode to a crossing miss the unity-gain frequency and are listed there with their figures. Open: the same after extraction.
+   * - T4
+     - The offset rows judge mean plus 3 sigma from 30 samples, an estimate that spreads by about 14 percent. offset_neg at ff_hot was 14.79 mV, so a landing that changes nothing that matters fails about one time in fifteen.
+     - medium
+     - Design target of 11 mV for both signs from 300 fixed-seed samples at every corner, outside CI. The limit stays 15 mV.
+     - ``signoff sim -j 3 --out build/mc300/run60 signoff/opamp.toml offset --schematic --samples 300 --seed 1`` at six corners: 8.94 mV (offset, ff_hot) and 9.03 mV (offset_neg, ss_hot) at worst. The offset budget (``python3 -m northresh_cells.analysis offset``) predicts the sigma within 6 percent of signoff's 30 samples at every corner, with the input pair's share the largest (doc/opamp.md).
+
+Faults
+------
+
+Each fault of the requirements and the architecture is a patch in tests/faults and a ``[[fault]]`` of signoff/opamp.toml.
+``signoff run -j 6 -v signoff/opamp.toml --only faults`` caught every one (doc/opamp.md gives the patches).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 20 20
+
+   * - fault
+     - patch
+     - caught by
+     - figure
+   * - tail_shrunk
+     - M1 halved in the sizing table
+     - spec:ugf
+     - 14.5 kHz at ss_hot
+   * - miller_reduced
+     - Miller capacitor cut to 0.70 pF
+     - spec:phase_margin
+     - 49.1 degrees at ff_cold
+   * - strap_open
+     - strap of M4's left well removed
+     - lvs
+     - M4's gates and body apart
+   * - dummy_short
+     - drain of M5 joined to its well's dummies
+     - lvs
+     - INN joined to d5
+   * - well_spacing
+     - fold mirror's well 1.1 um from the bias mirror's
+     - drc
+     - nwell.2a
+   * - tap_ring_missing
+     - inner ring of M4's left well removed, one contact kept
+     - make check-dtmos
+     - inner ring open
+   * - guard_ring_missing
+     - substrate ring of M10's well removed
+     - make check-dtmos
+     - substrate ring open

@@ -18,6 +18,8 @@ import schematic  # noqa: E402
 
 NAME = "ulv_opamp"
 PORTS = ["INP", "INN", "OUT", "IBIAS", "VDD", "VSS"]
+PORT_KINDS = {"INP": ("input", "signal"), "INN": ("input", "signal"), "OUT": ("output", "signal"),
+              "IBIAS": ("input", "analog"), "VDD": ("inout", "power"), "VSS": ("inout", "ground")}
 
 # routing layers: metal3 runs up and down, metal4 across; the cells use neither but the MIM array
 M2_WIDTH = 0.3
@@ -436,7 +438,17 @@ def tcl(placed, top, library):
                   f"getcell {item.cell.name} child 0 0", f"identify {item.instance}"]
     body = top.tcl("cells/ulv_opamp/layout.py").splitlines()
     start = body.index(f"load {NAME} -silent") + 1
-    return "\n".join(lines + body[start:]) + "\n"
+    body = body[start:]
+
+    # port directions and uses for the LEF, then the abstract with everything but the pins as obstruction
+    save = body.index("select top cell")
+    extra = []
+    for port, (direction, use) in PORT_KINDS.items():
+        extra += [f"port {port} class {direction}", f"port {port} use {use}"]
+    body = body[:save] + extra + body[save:]
+    quit_line = body.index("quit -noprompt")
+    body = body[:quit_line] + [f"lef write {NAME} -hide"] + body[quit_line:]
+    return "\n".join(lines + body) + "\n"
 
 
 def main(argv):

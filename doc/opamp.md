@@ -164,6 +164,26 @@ Margins are against the limits (45 dB, 20 kHz, 50 degrees, 2 uA, 15 mV, 100 mV).
 
 Both stay under the 11 mV target at every corner. The 300-sample run on the extracted netlist was not made.
 
+## Hand-over views
+
+The LEF cells/ulv_opamp/ulv_opamp.lef is written by Magic (`lef write ulv_opamp -hide`) at the end of the layout script, so every shape but the pins is an obstruction. The ports carry their direction and use (INP, INN and IBIAS input, OUT output, VDD and VSS inout; IBIAS analog, VDD power, VSS ground, the rest signal). The committed copy is compared with the one just built by signoff's rebuilt check and judged by its lef check, which passed in `signoff run -j 4 signoff/opamp.toml --only lef,rebuilt,drc,lvs`.
+
+## Faults
+
+Each fault is a patch under tests/faults, planted by signoff in a copy of the project. Its `build` remakes what the patch touches, and the fault must turn the named item from pass to fail. The first lines of every patch say that it is a deliberate test bug. `signoff run -j 6 -v signoff/opamp.toml --only faults` caught 7 of 7 (the two ring faults were run in a scratch copy with `make check-dtmos` before they were listed).
+
+| fault | patch | caught by | figure |
+|---|---|---|---|
+| tail_shrunk | M1 halved in the sizing table (one finger of 5/4 um), the bias mirror of that ratio listed in the catalogue | spec:ugf | 14.5 kHz at ss_hot |
+| miller_reduced | Miller capacitor cut from 1.05 pF to 0.70 pF (2 x 2 units in place of 2 x 3) | spec:phase_margin | 49.1 degrees at ff_cold |
+| strap_open | gate bar of the pair's left A well (M4) stopped short of its inner ring | lvs | gates and body of M4's left well on nets of their own |
+| dummy_short | metal1 from the drain bus of M5 to the pad of its well's ring, the dummies' net | lvs | INN joined to d5 |
+| well_spacing | fold mirror placed 0.5 um into the bias mirror's cell in place of 6 um above it | drc | nwell.2a, 1.27 um |
+| tap_ring_missing | inner ring of M4's left well removed, one tap contact kept under the strap | make check-dtmos | "ulv_opamp XPAIR/XMA1 FAIL: inner ring open" |
+| guard_ring_missing | substrate ring of M10's well removed, one tap kept under its VSS pad | make check-dtmos | "ulv_opamp XOUT/XM1 FAIL: substrate ring open" |
+
+The tail fault edits the sizing table, the input of the schematic and layout scripts, not the sizing script's own inputs. With M1 halved in the script (`TAIL_FINGERS = 1`) the search finds no design at all, because M10 would then need 89 fingers to match the fold diode, and a crash of the build is no catch. The build of tail_shrunk and miller_reduced types out the schematic again and makes the op-amp, and the layout faults make the op-amp. In a full `signoff run` the faults reuse the clean run's figures and took about 3 minutes. With `--only faults` signoff runs the clean spec check again on one core, which took 40 minutes here.
+
 ## Headroom of the input pair
 
 The pair's source-gate voltage at a fixed current falls by about 0.29 V from ss_cold to ff_hot, while the voltage of the NMOS mirror diodes below its drains falls by about 0.15 V (doc/analysis.md). With 0.5 V across the rails, the room that the tail needs at ss_cold with +50 mV and the room that the pair needs at ff_hot with -50 mV are taken from the same 0.25 V, so what one gains the other loses. The sizing script therefore prints the source-drain voltage of M4 in the buffer at 0.45 V and -50 mV at every corner, against a target of 3 V_t, and scores it with the rows (doc/analysis.md). The target is met at ss_cold only.
@@ -210,7 +230,19 @@ The four crossings meet every binding row at analog ground. startup_settle, a ro
 | ff_hot_low_supply, -50 mV | 15.3 | the pair keeps 16 mV of source-drain voltage and works in triode |
 | ff_hot_mim_high, -50 mV | 18.0 | the pair's headroom at ff_hot with 13 percent more Miller capacitance |
 
-These stack two extremes beyond the crossings that the specification's ranges ask for, and the headroom section above shows why no pair size holds both ends at once. They stay listed here with their best figures. The first sizing of the op-amp (pair 60/0.35 um, mirrors 200/0.25 um) missed three of the crossings themselves at analog ground: 16.2 kHz at ff_hot_low_supply, 18.4 kHz at ff_hot_mim_high and 48.8 degrees at ss_hot_mim_low. The figures above are from `make crossings` on the schematic of the present sizing. The crossings after extraction are not run yet.
+These stack two extremes beyond the crossings that the specification's ranges ask for, and the headroom section above shows why no pair size holds both ends at once. They stay listed here with their best figures. The first sizing of the op-amp (pair 60/0.35 um, mirrors 200/0.25 um) missed three of the crossings themselves at analog ground: 16.2 kHz at ff_hot_low_supply, 18.4 kHz at ff_hot_mim_high and 48.8 degrees at ss_hot_mim_low. The figures above are from `make crossings` on the schematic of the present sizing. After extraction the same four crossings were run with `signoff sim -j 2 --out build/crossings_ext/CROSSING cells/ulv_opamp/crossings.toml loop supply swing startup --corner CROSSING`, which takes the extracted netlist once a layout exists:
+
+| row | unit | ss_cold_low_supply | ff_hot_low_supply | ss_hot_mim_low | ff_hot_mim_high |
+|---|---|---|---|---|---|
+| dc_gain | dB | 54.2 | 53.7 | 55.2 | 56.3 |
+| ugf | kHz | 22.3 | 25.5 | 32.1 | 25.0 |
+| phase_margin | deg | 64.4 | 67.0 | 55.3 | 66.8 |
+| supply_current | uA | 1.163 | 1.357 | 1.285 | 1.380 |
+| swing_high | mV | 6.97 | 2.01 | 4.47 | 1.98 |
+| swing_low | mV | 0.000 | 0.954 | 0.019 | 0.952 |
+| startup_settle | mV | 0.85 | 0.012 | 1.20 | 0.024 |
+
+Every binding row holds at the four crossings after extraction. The table script (`python3 -m northresh_cells.crossings`) accepts schematic runs only, so these figures were read from each crossing's spec/values.csv.
 
 The startup error at the ss crossings is mostly the buffer's systematic offset, not a slow release. On the first sizing a copy of the startup deck run to 600 us gave the same error (-1.36 mV at ss_hot) at 200 us and at 400 us. That run was not repeated on the present sizing.
 

@@ -30,7 +30,7 @@ LVS sees a cut strap only as a changed net and does not see a missing guard ring
 
 Each ring side must carry tap contacts over at least half the length of the ring's inner edge on that side. Cuts less than 1 um apart count as one run, so an ordinary contact array counts in full, while a side with a stretch of more than a micron without cuts leaves that stretch to the tap's sheet resistance. A substrate ring farther than 2 um from its well does not count as that well's ring, so a block-wide ring cannot stand in for a missing one. Rings must be rectangles, and a ring of another shape stops the check with an error. Supplies are found by the labels VSS and VDD in the layout.
 
-Schematic devices are found in the layout by type, W and L within 1 percent, taking channels from the lower left. A plain device of the same type and size placed before a DTMOS device can therefore be judged in its place, which tests/test_dtmos_check.py keeps as a listed miss. The check prints one line a device and a count, and exits 1 on a miss and 2 on input that it cannot read (a missing file, a cell not in the GDS, a schematic line that it cannot parse, a schematic without DTMOS devices, or none of them found in the layout). `make check-dtmos` runs it on every DTMOS catalogue cell, and CI fails on a miss.
+The GDS may hold a hierarchy. Every cell named after a schematic subcircuit is taken as a placement of one of its instances, and the layout is read flattened after that. Where a subcircuit is placed more than once, the placements are matched to the instances by the nets that labels name. Inside each placement, schematic devices are matched to channels of the same type, W and L within 1 percent, by comparing the channel's gate net, its two diffusion nets and the tap nets of its well with the schematic's nets, and the best assignment over all devices is taken. A DTMOS device that the labelled nets cannot tell from a device on other nets stops the check. A DTMOS device also fails when its well holds a channel on another gate net, or when its gate is tied to the tap of another well (a strap on the wrong net). Every closed tap ring in the cell, DTMOS or not, must meet the side rule above, and with `--rings` the check judges the rings of a cell without DTMOS devices. The check prints one line a device and a count, and exits 1 on a miss and 2 on input that it cannot read (a missing file, a cell not in the GDS, a schematic line that it cannot parse, a schematic without DTMOS devices, or none of them found in the layout). `make check-dtmos` runs it on every catalogue cell (the plain ones with `--rings`) and on the op-amp's GDS and schematic, and CI fails on a miss.
 
 ## Differential pair
 
@@ -56,6 +56,10 @@ Magic books the diffusion of a gate net's dummies unevenly (one dummy takes the 
 | S | sources, metal1 bus |
 | VSS | substrate ring, metal1 |
 
+A trailing key y folds a mirror into rows, so `current_mirror_n_w20_l1_f2_r60_o1_y2` draws the 1:60 mirror in two rows stacked inside one substrate ring (in `dp`, one n-well with one inner n-tap ring). Every row holds the same share of the reference and of each output, is common-centroid on its own and has a dummy at each end. The rows' source buses are joined by a metal1 lane at the left and each output's metal2 buses by a metal1 lane of its own at the right, and every port keeps one net and one label, on the bottom row. A row count of zero, or one that does not divide every device's finger count, is refused. Where the outputs' ratios differ, r lists one ratio for each output joined by x, so `current_mirror_dp_w10_l4_f2_r1x0p5_o2` gives OUT1 two fingers and OUT2 one.
+
+Every catalogue mirror has a bench of its own, ratio_CELL, at its design current (20 nA into REF, 10 nA for the op-amp's first-stage mirrors), with every output held at the reference's drain voltage by an ideal follower, and a ratio row of the project's own at 1 percent. In `signoff run signoff/primitives.toml` the worst is 0.48 percent (ratio_dp_w10_l4_f2_r1_o2 at ss_hot). The DTMOS mirrors read above the solver's resolution because the forward-biased source-body junctions of their fingers feed current into REF that the reference device does not conduct (2.2 pA of 20 nA at tt_cold).
+
 ## MIM arrays
 
 `mim_array` places cap_mim_m3_1 units in rows and columns, 1.2 um apart, over one metal3 sheet that is the bottom plate BOT. The top plates of the active units are contacted by a 1.0 um strip down their middle and joined on metal4. Full contacts under a metal4 sheet would make Magic count the metal4 over every plate as overlap onto metal3 (182 fF against 53 fF on the 4 x 4 array). Units are 2 to 30 um on a side, the limits of the PDK's own Magic device generator.
@@ -76,18 +80,18 @@ The areas are signoff's CELL.area_um2 figures from `signoff run signoff/primitiv
 | dtmos_pfet_w20_l1_f4 | 20/1 um, 4 fingers | | 111.1 |
 | dtmos_nfet_w4_l2_f2 | 4/2 um, 2 fingers | | 155.1 |
 | dtmos_nfet_w20_l1_f4 | 20/1 um, 4 fingers | | 211.4 |
-| dtmos_pfet_w135_l2_f27 | 135/2 um, 27 fingers | op-amp M10 | 772.7 |
+| dtmos_pfet_w205_l2_f41 | 205/2 um, 41 fingers | op-amp M10 | 1149.7 |
 | guard_ring_p_w5_h5 | 5 x 5 um box | | 34.0 |
 | diff_pair_dp_w8_l1_f4 | 2 x 8/1 um, 4 fingers each | | 299.5 |
 | diff_pair_dp_w80_l0p5_f16 | 2 x 80/0.5 um, 16 fingers each | op-amp M4, M5 | 610.6 |
 | current_mirror_n_w4_l2_f2_r2_o1 | 1:2, 4/2 um reference | mirror_ratio row | 128.0 |
 | current_mirror_n_w5_l1_f1_r4_o1 | 1:4, 5/1 um reference | | 128.7 |
 | current_mirror_n_w80_l0p5_f8_r1_o1 | 1:1, 80/0.5 um | op-amp M6, M7 and M9, M8 | 289.8 |
-| current_mirror_n_w20_l1_f2_r40_o1 | 1:40, 20/1 um reference | op-amp M14, M11 | 1805.7 |
+| current_mirror_n_w20_l1_f2_r60_o1_y2 | 1:60, 20/1 um reference, two rows | op-amp M14, M11 | 2687.3 |
 | current_mirror_dp_w10_l8_f2_r1_o1 | 1:1 DTMOS, 10/8 um | op-amp M2, M3 | 587.3 |
 | current_mirror_dp_w10_l4_f2_r1_o2 | 1:1:1 DTMOS, 10/4 um | op-amp M12, M1, M13 | 475.1 |
 | mim_array_w10_l10_r4_c4 | 4 x 4 units of 10 x 10 um | 3.3 pF | 4651.2 |
-| mim_array_w9p4_l9p4_r2_c3 | 2 x 3 units of 9.4 x 9.4 um | op-amp Miller capacitor, 1.10 pF | 2343.6 |
+| mim_array_w9p2_l9p2_r2_c3 | 2 x 3 units of 9.2 x 9.2 um | op-amp Miller capacitor, 1.05 pF | 2257.8 |
 
 The deep n-well and its ring make up most of an nfet DTMOS cell's area, and the dummy ring most of a small MIM array's. A lone guard ring has no device, so signoff's LVS refuses it and a Magic extraction in tests/test_guard_ring.py stands in (see signoff/pending).
 
