@@ -19,6 +19,10 @@ The layout check `python3 -m northresh_cells.checks.dtmos CELL.gds CELL.spice` f
 
 `python3 -m northresh_cells.analysis` fits equations (10) and (11) of "An Ultra Low-Voltage Ultra Low-Power Memristor" to ngspice sweeps of the lvt devices and sizes the op-amp from them. Its subcommands are `sweep` and `capacitance` (remake the fixtures in tests/cases/analysis), `fits` (print the fitted parameters), `junction` (forward-bias junction check of the op-amp's DTMOS devices) and `size` (write cells/ulv_opamp/sizing.toml and print the predicted figures; `--simulate` and `--inverter` add the ngspice check and the inverter output study). doc/analysis.md holds the results.
 
+## ulv_opamp
+
+The op-amp is typed out from its sizing table as a schematic (cells/ulv_opamp/schematic.py) and laid out whole from the catalogue cells (cells/ulv_opamp/layout.py), both by `make opamp`. Its LEF (cells/ulv_opamp/ulv_opamp.lef), Verilog-A model (cells/ulv_opamp/ulv_opamp.va, `make veriloga`) and datasheet (doc/ulv_opamp_datasheet.md, `make datasheet`) are committed beside their generators. doc/opamp.md gives the design, the figures after extraction, the crossings and the seven faults of signoff/opamp.toml. `make crossings` runs the crossing corners on the schematic outside CI.
+
 The catalogue of built sizes is the cell list in signoff/primitives.toml. The subcircuits give as, ad, ps and pd from the drawn diffusion, split the way Magic's extraction splits shared regions, with perimeters that include the gate edge because the kit's models run with permod = 1. Symbols are generated into northresh_cells/xschem/ and committed.
 
 ## Tools
@@ -41,8 +45,8 @@ On a fresh machine, from the checkout:
 | path | contents |
 |---|---|
 | northresh_cells/ | the package: layout writer, generators, catalogue, testbench writer, symbols, layout check, hand analysis |
-| cells/ | per block: the op-amp's sizing table, its schematic and the script that types it out, the inverter study |
+| cells/ | per block: the op-amp's sizing table, the scripts that type out its schematic and layout, its LEF, Verilog-A model, crossing configuration and the inverter study |
 | benches/ | ngspice testbenches; the primitives' decks are typed out from the catalogue |
 | signoff/ | configurations, copies of the specification's limits, pending list |
 | tests/ | pytest; tests/cases holds inputs that the project writes (planted layout cases, sweep fixtures) |
-| doc/ | design review, run counts, block descriptions, hand analysis, the op-amp |
+| doc/ | design review, run counts, block descriptions, hand analysis, the op-amp, its datasheet and layout picture |
