@@ -29,3 +29,7 @@ signoff's decks include the model files of one corner directly and load ten to t
 At 0.4 s a run, the 523 runs take about 3.5 minutes one after another before the longer transient and AC analyses are counted. The configurations run at once under `make -j` (one signoff run each, on a machine with 8 cores here), so the op-amp's runs set the wall time.
 
 One run of each op-amp bench at tt_cold, timed with `ngspice -b run.sp` in signoff's run folder three times on the schematic netlist, takes 0.50 to 0.77 s for loop, supply, offset, cmrr and psrr, 1.5 to 1.6 s for swing and startup and 3.1 to 3.3 s for offset_sweep. The op-amp's 223 runs on the present sizing took 30 s under `signoff run -j 4 -v signoff/opamp.toml`.
+
+## The extracted op-amp and its faults
+
+Since the layout exists, every op-amp row runs on the extracted netlist with R and C (13,405 resistors and 196 capacitors of wiring). `signoff run -j 6 -v signoff/opamp.toml` took 368 s in all, of which the spec check took 367 s for its 223 runs, about 10 s a run on one core against 0.4 to 3 s on the schematic. The offset bench's 180 samples are the largest share. The seven faults ran in parallel, one core each, and their builds and checks took about 3 minutes from the first build to the last verdict. In a full run the faults reuse the clean run's figures. With `--only faults` signoff repeats the whole clean spec check on one core first, which took 40 minutes here, so that option is for single faults only. The configurations still run at once under `make -j`, and the op-amp sets CI's wall time.
