@@ -20,12 +20,12 @@ def case_design():
 
 @pytest.fixture(scope="module")
 def case_sensitivity(case_design):
-    return offset_budget.read_sensitivity((CASES / f"sensitivity_{CORNER}.log").read_text(), case_design, CORNER)
+    return offset_budget.read_sensitivity((CASES / f"sensitivity_{CORNER}.out").read_text(), case_design, CORNER)
 
 
 @pytest.fixture(scope="module")
 def case_budget(case_design, case_sensitivity):
-    sigmas = offset_budget.read_sigmas((CASES / f"sigma_{CORNER}.log").read_text(), case_design.devices)
+    sigmas = offset_budget.read_sigmas((CASES / f"sigma_{CORNER}.out").read_text(), case_design.devices)
     return offset_budget.budget(case_sensitivity, sigmas)
 
 
@@ -42,7 +42,7 @@ def test_recorded_budget_agrees(case_budget, case_monte_carlo):
 
 def test_doubled_sensitivity_is_caught(case_design, case_budget, case_monte_carlo):
     # a slope taken over one step instead of two
-    text = (CASES / f"sensitivity_{CORNER}.log").read_text()
+    text = (CASES / f"sensitivity_{CORNER}.out").read_text()
     doubled = offset_budget.read_sensitivity(text, case_design, CORNER, shift=offset_budget.SHIFT / 2)
     wrong = offset_budget.budget(doubled, case_budget.sigmas)
     assert [miss[0] for miss in offset_budget.compare({CORNER: wrong}, case_monte_carlo, [CORNER])] == [CORNER]
@@ -131,7 +131,7 @@ def test_monte_carlo_missing_file_fails(tmp_path):
     ("v(tail) = ", "v(tail) = 0.11 V"),
 ])
 def test_unparsed_sensitivity_line_fails(case_design, line, garbled):
-    text = (CASES / f"sensitivity_{CORNER}.log").read_text().splitlines()
+    text = (CASES / f"sensitivity_{CORNER}.out").read_text().splitlines()
     index = next(number for number, row in enumerate(text) if row.startswith(line))
     text[index] = garbled
     with pytest.raises(AnalysisError, match="cannot read the ngspice line"):
@@ -139,14 +139,14 @@ def test_unparsed_sensitivity_line_fails(case_design, line, garbled):
 
 
 def test_missing_sensitivity_line_fails(case_design):
-    text = (CASES / f"sensitivity_{CORNER}.log").read_text().splitlines()
+    text = (CASES / f"sensitivity_{CORNER}.out").read_text().splitlines()
     kept = [row for row in text if not row.startswith("vos_m5_minus = ")]
     with pytest.raises(AnalysisError, match="printed no vos_m5_minus"):
         offset_budget.read_sensitivity("\n".join(kept), case_design, CORNER)
 
 
 def test_unparsed_sigma_line_fails(case_design):
-    text = (CASES / f"sigma_{CORNER}.log").read_text().replace("v(g_m6_7) = ", "v(g_m6_7) = x", 1)
+    text = (CASES / f"sigma_{CORNER}.out").read_text().replace("v(g_m6_7) = ", "v(g_m6_7) = x", 1)
     with pytest.raises(AnalysisError, match="cannot read the ngspice line"):
         offset_budget.read_sigmas(text, case_design.devices)
 
