@@ -109,28 +109,41 @@ build/verdicts/%.txt: all FORCE
 	@cat $@
 	@grep -q "^SIGNOFF " $@ || { echo "signoff run signoff/$*.toml printed no verdict"; exit 1; }
 
-# the op-amp's benches at the four crossing corners, on the schematic and outside make test
+# the op-amp's benches at the four crossing corners, outside make test: on the schematic (crossings)
+# and on the extracted layout (crossings-extracted)
 CROSSINGS := ss_cold_low_supply ff_hot_low_supply ss_hot_mim_low ff_hot_mim_high
 CROSSING_BENCHES := loop supply swing startup
 
-.PHONY: crossings
+.PHONY: crossings crossings-extracted
 
 crossings: build/crossings/table.md
 	@cat $<
 
-# signoff sim exits 1 for a missed row as well as a failed run, so only a higher status stops here;
-# the table then fails on any row that has no value
-build/crossings/table.md: cells/ulv_opamp/crossings.toml opamp FORCE
+crossings-extracted: build/crossings_ext/table.md
+	@cat $<
+
+# one signoff sim run per crossing, then the table; $(1) is sim's netlist option and $(2) the netlist that
+# values.csv names. signoff sim exits 1 for a missed row as well as a failed run, so only a higher status
+# stops here; the table then fails on any row that has no value
+define crossing_runs
 	@rm -f $@
 	@mkdir -p $(@D)
 	@for crossing in $(CROSSINGS); do \
 		status=0; \
-		signoff sim -j 2 --out $(@D)/$$crossing $< $(CROSSING_BENCHES) --corner $$crossing --schematic \
+		signoff sim -j 2 --out $(@D)/$$crossing $< $(CROSSING_BENCHES) --corner $$crossing $(1) \
 			> $(@D)/$$crossing.log 2>&1 || status=$$?; \
 		cat $(@D)/$$crossing.log; \
 		test $$status -le 1 || { echo "signoff sim stopped with status $$status at $$crossing"; exit 1; }; \
 	done
-	$(PYTHON) -m northresh_cells.crossings $(@D) $(CROSSINGS) --benches $(CROSSING_BENCHES) > $@
+	$(PYTHON) -m northresh_cells.crossings $(@D) $(CROSSINGS) --benches $(CROSSING_BENCHES) --netlist $(2) > $@
+endef
+
+build/crossings/table.md: cells/ulv_opamp/crossings.toml opamp FORCE
+	$(call crossing_runs,--schematic,schematic)
+
+# without --schematic signoff sim takes the extracted netlist of the layout
+build/crossings_ext/table.md: cells/ulv_opamp/crossings.toml opamp FORCE
+	$(call crossing_runs,,layout)
 
 # the op-amp's behavioural model and datasheet from one signoff run; the model is compiled for ngspice's osdi
 OPAMP_RUN ?= build/signoff/opamp

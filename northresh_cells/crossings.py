@@ -2,6 +2,8 @@
 
 Each crossing is a run folder that `signoff sim --out FOLDER/CROSSING` left. The values come from its
 spec/values.csv and every status from its spec/table.md, in signoff's own words, so nothing is judged here.
+Every value must come from the one netlist asked for: the schematic (`--schematic`), or the extracted
+layout, which signoff's values.csv calls "layout".
 """
 
 import argparse
@@ -11,13 +13,14 @@ import sys
 from pathlib import Path
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
+NETLISTS = ("schematic", "layout")
 
 
 class CrossingsError(Exception):
     """A run folder is missing or cannot be read."""
 
 
-def read_values(path, crossing):
+def read_values(path, crossing, netlist="schematic"):
     """{row: (unit, [(point, value)])} in the order that signoff wrote the rows."""
     if not path.is_file():
         raise CrossingsError(f"{path} is missing")
@@ -30,12 +33,12 @@ def read_values(path, crossing):
     for number, line in enumerate(lines[1:], start=2):
         if len(line) != len(HEADER):
             raise CrossingsError(f"{path} line {number} has {len(line)} fields, not {len(HEADER)}")
-        name, where, text, unit, netlist = line
+        name, where, text, unit, found = line
         corner, _, point = where.partition(" ")
         if corner != crossing:
             raise CrossingsError(f"{path} line {number} is at {corner}, not {crossing}")
-        if netlist != "schematic":
-            raise CrossingsError(f"{path} line {number} is on the {netlist} netlist, not the schematic")
+        if found != netlist:
+            raise CrossingsError(f"{path} line {number} is on the {found} netlist, not the {netlist}")
         try:
             value = float(text)
         except ValueError:
@@ -78,19 +81,21 @@ def same(text, value):
         return False
 
 
-def read_crossing(folder, crossing, benches):
+def read_crossing(folder, crossing, benches, netlist="schematic"):
     spec = folder / crossing / "spec"
     if not spec.is_dir():
         raise CrossingsError(f"crossing {crossing} has no run folder {spec}")
     for bench in benches:
         if not (spec / bench / crossing).is_dir():
             raise CrossingsError(f"bench {bench} has no run at {crossing} under {spec}")
-    rows = read_values(spec / "values.csv", crossing)
+    rows = read_values(spec / "values.csv", crossing, netlist)
     return rows, read_statuses(spec / "table.md", rows)
 
 
-def table(folder, crossings, benches):
-    runs = [read_crossing(Path(folder), crossing, benches) for crossing in crossings]
+def table(folder, crossings, benches, netlist="schematic"):
+    if netlist not in NETLISTS:
+        raise CrossingsError(f"netlist {netlist!r} is neither of {', '.join(NETLISTS)}")
+    runs = [read_crossing(Path(folder), crossing, benches, netlist) for crossing in crossings]
     first, _ = runs[0]
     for crossing, (rows, _) in zip(crossings, runs):
         if [(name, unit) for name, (unit, _) in rows.items()] != [(name, unit) for name, (unit, _) in first.items()]:
@@ -113,9 +118,11 @@ def main(argv=None):
     parser.add_argument("folder", type=Path, help="the folder that holds one signoff run folder per crossing")
     parser.add_argument("crossings", nargs="+")
     parser.add_argument("--benches", nargs="+", required=True)
+    parser.add_argument("--netlist", default="schematic",
+                        help="schematic, or layout for runs on the extracted netlist (default schematic)")
     args = parser.parse_args(argv)
     try:
-        text = table(args.folder, args.crossings, args.benches)
+        text = table(args.folder, args.crossings, args.benches, args.netlist)
     except CrossingsError as error:
         print(f"crossing table cannot be made: {error}", file=sys.stderr)
         return 2

@@ -5,19 +5,29 @@ import pytest
 from conftest import ROOT
 from northresh_cells.crossings import CrossingsError, main, table
 
-# signoff's own spec files from two crossing runs of the schematic
+# signoff's own spec files from two crossing runs of the schematic, and from the same two on the extracted netlist
 FIXTURES = ROOT / "tests" / "fixtures" / "crossings"
+EXTRACTED = ROOT / "tests" / "fixtures" / "crossings_extracted"
 CROSSINGS = ["ff_hot_low_supply", "ss_hot_mim_low"]
 BENCHES = ["loop", "supply", "swing", "startup"]
 
 
-@pytest.fixture
-def runs(tmp_path):
-    shutil.copytree(FIXTURES, tmp_path, dirs_exist_ok=True)
+def copy_runs(fixtures, folder):
+    shutil.copytree(fixtures, folder, dirs_exist_ok=True)
     for crossing in CROSSINGS:
         for bench in BENCHES:
-            (tmp_path / crossing / "spec" / bench / crossing).mkdir(parents=True)
-    return tmp_path
+            (folder / crossing / "spec" / bench / crossing).mkdir(parents=True)
+    return folder
+
+
+@pytest.fixture
+def runs(tmp_path):
+    return copy_runs(FIXTURES, tmp_path)
+
+
+@pytest.fixture
+def extracted(tmp_path):
+    return copy_runs(EXTRACTED, tmp_path)
 
 
 def edit(runs, crossing, name, old, new):
@@ -138,6 +148,32 @@ def test_layout_figure_fails(runs):
     edit(runs, "ss_hot_mim_low", "values.csv", "53.9634,dB,schematic", "53.9634,dB,layout")
     with pytest.raises(CrossingsError, match="layout netlist"):
         table(runs, CROSSINGS, BENCHES)
+
+
+def test_extracted_runs_make_a_table(extracted):
+    text = table(extracted, CROSSINGS, BENCHES, netlist="layout")
+    assert line_of(text, "ugf").split(" | ")[2:] == ["25.48, met", "32.14, met |"]
+
+
+def test_extracted_runs_fail_as_schematic(extracted):
+    with pytest.raises(CrossingsError, match="on the layout netlist, not the schematic"):
+        table(extracted, CROSSINGS, BENCHES)
+
+
+def test_schematic_runs_fail_as_extracted(runs):
+    with pytest.raises(CrossingsError, match="on the schematic netlist, not the layout"):
+        table(runs, CROSSINGS, BENCHES, netlist="layout")
+
+
+def test_one_schematic_line_among_extracted_fails(extracted):
+    edit(extracted, "ff_hot_low_supply", "values.csv", "kHz,layout", "kHz,schematic")
+    with pytest.raises(CrossingsError, match="line 3 is on the schematic netlist"):
+        table(extracted, CROSSINGS, BENCHES, netlist="layout")
+
+
+def test_unknown_netlist_fails(extracted, capsys):
+    assert main([str(extracted), *CROSSINGS, "--benches", *BENCHES, "--netlist", "extract"]) == 2
+    assert "neither of schematic, layout" in capsys.readouterr().err
 
 
 def test_table_out_of_step_with_values_fails(runs):

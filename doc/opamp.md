@@ -116,6 +116,8 @@ The extracted netlist numbers its devices otherwise, so its mismatch draws diffe
 
 Every binding row and every row of the project's own is met after extraction at every corner, so the op-amp's rows leave signoff/pending. The extraction takes 1.5 to 2.6 kHz from the unity-gain frequency and 2.5 to 3.1 degrees from the phase margin and leaves the DC figures as they were. Both come from the capacitance of o1, which the extracted netlist gives as 228 fF: 141 fF to VSS, 52 fF to OUT (in parallel with the Miller capacitor) and 26 fF to VDD. Most of the part to VSS is the n-well of M10, which is the gate's own net in a DTMOS device and is not in the PDK's device model. The thinnest row after extraction is ugf_cm50 at ss_cold with +50 mV, 20.3 kHz against 20 kHz, where the tail is short of headroom (next section).
 
+The op-amp is signed off. In CI's run of commit a33e783 (`.ci/run` on a fresh clone with an empty HOME, which runs `signoff run -v signoff/opamp.toml` through `make signoff`), the verdict was SIGNOFF PASS: rebuilt, lef, lvs, drc and pex passed, all 13 spec items passed on the extracted netlist at the six locked corners, and the seven faults were caught. The clone has no ../shared beside it, so that run did not compare the lock; `signoff lock` in the working checkout at the same commit gave LOCK PASS.
+
 | net | wiring and well capacitance, extracted (fF) | to VSS (fF) |
 |---|---|---|
 | o1 | 227.6 | 141.5 |
@@ -146,8 +148,8 @@ The product takes 60 times (`SINK_RATIOS` of the sizing script), with M10 at 41 
 | ugf | 24 kHz | 28.3 kHz | ss_cold | 41.5 % | 26.5 kHz | 32.5 % |
 | phase_margin | 60 deg | 61.2 deg | ff_cold | 22.4 % | 58.1 deg | 16.3 % |
 | supply_current | 1.6 uA | 1.380 uA | ff_hot | 31.0 % | 1.380 uA | 31.0 % |
-| offset, 300 samples | 11 mV | 8.94 mV | ff_hot | 40.4 % | not run | |
-| offset_neg, 300 samples | 11 mV | 9.03 mV | ss_hot | 39.8 % | not run | |
+| offset, 300 samples | 11 mV | 8.94 mV | ff_hot | 40.4 % | 8.64 mV | 42.4 % |
+| offset_neg, 300 samples | 11 mV | 9.03 mV | ss_hot | 39.8 % | 8.79 mV | 41.4 % |
 | swing_high | 80 mV | 4.40 mV | ss_hot | 95.6 % | 4.47 mV | 95.5 % |
 | swing_low | 80 mV | 0.95 mV | ff_hot | 99.0 % | 0.95 mV | 99.0 % |
 
@@ -162,7 +164,16 @@ Margins are against the limits (45 dB, 20 kHz, 50 degrees, 2 uA, 15 mV, 100 mV).
 | vos_mv | 7.80 | 7.94 | 7.40 | 6.77 | 8.16 | 8.94 |
 | vos_neg_mv | 7.98 | 8.39 | 8.05 | 9.03 | 8.15 | 8.79 |
 
-Both stay under the 11 mV target at every corner. The 300-sample run on the extracted netlist was not made.
+Both stay under the 11 mV target at every corner.
+
+On the extracted netlist, `signoff sim -j 4 --out build/mc300/ext300 signoff/opamp.toml offset --samples 300 --seed 1 --corner tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot` at a33e783 (54 minutes on four cores, beside a CI run) gives mean plus 3 sigma of:
+
+| corner | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| vos_mv | 7.36 | 7.57 | 6.97 | 6.37 | 7.74 | 8.64 |
+| vos_neg_mv | 7.70 | 8.15 | 7.77 | 8.79 | 7.87 | 8.58 |
+
+Both stay under the 11 mV target at every corner, with sigma 2.46 to 2.87 mV. The extracted netlist numbers its devices otherwise, so these are other draws than the schematic's, and the difference between the two tables (0.2 to 0.5 mV) is of the order of the spread of a 300-sample estimate of sigma, about 4 percent or 0.3 mV.
 
 ## Hand-over views
 
@@ -230,21 +241,24 @@ The four crossings meet every binding row at analog ground. startup_settle, a ro
 | ff_hot_low_supply, -50 mV | 15.3 | the pair keeps 16 mV of source-drain voltage and works in triode |
 | ff_hot_mim_high, -50 mV | 18.0 | the pair's headroom at ff_hot with 13 percent more Miller capacitance |
 
-These stack two extremes beyond the crossings that the specification's ranges ask for, and the headroom section above shows why no pair size holds both ends at once. They stay listed here with their best figures. The first sizing of the op-amp (pair 60/0.35 um, mirrors 200/0.25 um) missed three of the crossings themselves at analog ground: 16.2 kHz at ff_hot_low_supply, 18.4 kHz at ff_hot_mim_high and 48.8 degrees at ss_hot_mim_low. The figures above are from `make crossings` on the schematic of the present sizing. After extraction the same four crossings were run with `signoff sim -j 2 --out build/crossings_ext/CROSSING cells/ulv_opamp/crossings.toml loop supply swing startup --corner CROSSING`, which takes the extracted netlist once a layout exists:
+These stack two extremes beyond the crossings that the specification's ranges ask for, and the headroom section above shows why no pair size holds both ends at once. They stay listed here with their best figures. The first sizing of the op-amp (pair 60/0.35 um, mirrors 200/0.25 um) missed three of the crossings themselves at analog ground: 16.2 kHz at ff_hot_low_supply, 18.4 kHz at ff_hot_mim_high and 48.8 degrees at ss_hot_mim_low. The figures above are from `make crossings` on the schematic of the present sizing. After extraction the same four crossings were run by `make crossings-extracted` at a33e783 with this section's edits to the table script and the Makefile (8 minutes beside the 300-sample study). It calls `signoff sim -j 2 --out build/crossings_ext/CROSSING cells/ulv_opamp/crossings.toml loop supply swing startup --corner CROSSING`, which takes the extracted netlist once a layout exists, and `python3 -m northresh_cells.crossings ... --netlist layout` writes the table below from signoff's values and words:
 
-| row | unit | ss_cold_low_supply | ff_hot_low_supply | ss_hot_mim_low | ff_hot_mim_high |
+| Row | Unit | ss_cold_low_supply | ff_hot_low_supply | ss_hot_mim_low | ff_hot_mim_high |
 |---|---|---|---|---|---|
-| dc_gain | dB | 54.2 | 53.7 | 55.2 | 56.3 |
-| ugf | kHz | 22.3 | 25.5 | 32.1 | 25.0 |
-| phase_margin | deg | 64.4 | 67.0 | 55.3 | 66.8 |
-| supply_current | uA | 1.163 | 1.357 | 1.285 | 1.380 |
-| swing_high | mV | 6.97 | 2.01 | 4.47 | 1.98 |
-| swing_low | mV | 0.000 | 0.954 | 0.019 | 0.952 |
-| startup_settle | mV | 0.85 | 0.012 | 1.20 | 0.024 |
+| dc_gain | dB | 54.23, met | 53.71, met | 55.24, met | 56.25, met |
+| ugf | kHz | 22.25, met | 25.48, met | 32.14, met | 25.04, met |
+| phase_margin | deg | 64.43, met | 66.97, met | 55.31, met | 66.76, met |
+| supply_current | uA | 1.163, met | 1.357, met | 1.285, met | 1.38, met |
+| swing_high | mV | 6.97, met | 2.008, met | 4.469, met | 1.985, met |
+| swing_low | mV | 0.000196, met | 0.9541, met | 0.01909, met | 0.9524, met |
+| dc_gain_cm50 | dB | 52.33 at vcm=0.05 / 54.35 at vcm=-0.05, met | 54.45 at vcm=0.05 / 48.34 at vcm=-0.05, met | 53.56 at vcm=0.05 / 55.27 at vcm=-0.05, met | 56.63 at vcm=0.05 / 52.59 at vcm=-0.05, met |
+| ugf_cm50 | kHz | 13.09 at vcm=0.05 / 24.69 at vcm=-0.05, missed | 31.86 at vcm=0.05 / 14.32 at vcm=-0.05, missed | 32.18 at vcm=0.05 / 30.87 at vcm=-0.05, met | 28.7 at vcm=0.05 / 17.01 at vcm=-0.05, missed |
+| phase_margin_cm50 | deg | 67.85 at vcm=0.05 / 64.16 at vcm=-0.05, met | 60.23 at vcm=0.05 / 76.88 at vcm=-0.05, met | 54.99 at vcm=0.05 / 57.04 at vcm=-0.05, met | 62.67 at vcm=0.05 / 74.6 at vcm=-0.05, met |
+| startup_settle | mV | 0.8532, met | 0.01226, met | 1.198, missed | 0.02448, met |
 
-Every binding row holds at the four crossings after extraction. The table script (`python3 -m northresh_cells.crossings`) accepts schematic runs only, so these figures were read from each crossing's spec/values.csv.
+Every binding row holds at the four crossings after extraction. The three cases that stack a common mode of 50 mV on a crossing lose 0.8 to 1.0 kHz more: 13.1 kHz at ss_cold_low_supply with +50 mV, 14.3 kHz at ff_hot_low_supply with -50 mV and 17.0 kHz at ff_hot_mim_high with -50 mV, against 13.9, 15.3 and 18.0 kHz on the schematic. They stay listed with the causes of the table above. startup_settle is judged at ff_hot only, and at ss_hot with the MIM low it reads 1.20 mV, as on the schematic.
 
-The startup error at the ss crossings is mostly the buffer's systematic offset, not a slow release. On the first sizing a copy of the startup deck run to 600 us gave the same error (-1.36 mV at ss_hot) at 200 us and at 400 us. That run was not repeated on the present sizing.
+The startup error at the ss crossings is the buffer's systematic offset, not a slow release. On the first sizing a copy of the startup deck run to 600 us gave the same error (-1.36 mV at ss_hot) at 200 us and at 400 us. On the extracted netlist of a33e783, two copies of signoff's startup deck at ss_hot_mim_low (scratch decks in /tmp, not kept) gave an output of -1.2088 mV at 200 us and at 400 us after release from VDD, and -1.2088 mV from an operating point of the same buffer, so the whole 1.20 mV is the buffer's systematic offset at ss and 70 C and none of it is slow settling. At ss_cold_low_supply an operating point of the same kind gives -0.866 mV against the 0.853 mV that the startup bench reads at 200 us.
 
 ## Offset cross-check
 

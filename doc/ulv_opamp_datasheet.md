@@ -2,7 +2,7 @@
 
 ulv_opamp is a two-stage DTMOS op-amp for a 0.5 V supply split as +0.25 V and -0.25 V, biased by 20 nA sunk at IBIAS and compensated for a 10 pF load. The design is described in the document ulv_opamp.
 
-Every figure below comes from the signoff run in build/views/signoff on the layout netlist, whose verdict was PASS. The datasheet was written by `python3 -m northresh_cells.datasheet build/views/signoff` at commit cd8c6f5 with uncommitted changes, and its loop and step plots were simulated at the same tree by `signoff sim cells/ulv_opamp/views.toml bode step --corner ff_cold,ff_hot,tt_cold -j 2 --out build/views/datasheet`.
+Every figure below comes from the signoff run in build/signoff/opamp on the layout netlist, whose verdict was PASS. The datasheet was written by `python3 -m northresh_cells.datasheet build/signoff/opamp` at commit a33e783, and its loop and step plots were simulated at the same tree by `signoff sim cells/ulv_opamp/views.toml bode step --corner ff_cold,ff_hot,tt_cold -j 2 --out build/views/datasheet`.
 
 ## Pins
 
@@ -78,11 +78,4 @@ The area of the layout is 16053 um2, measured by signoff on the bounding box of 
 
 The run passed every row of the specification.
 
-Pending rows of the op-amp in signoff/pending:
-
-| key | reason |
-|---|---|
-| unbuilt:opamp:lef | LEF view is not written |
-| unbuilt:opamp:veriloga | Verilog-A model is not written |
-| unbuilt:opamp:datasheet | datasheet generator is not written |
-| unbuilt:opamp:crossings | crossing runs are recorded on the schematic only (doc/opamp.md); the runs after extraction are not made |
+signoff/pending holds no row of the op-amp.

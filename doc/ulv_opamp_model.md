@@ -1,6 +1,6 @@
 # ulv_opamp behavioural model
 
-cells/ulv_opamp/ulv_opamp.va is a Verilog-A model of ulv_opamp for system simulation, with the ports of the subcircuit in its order (inp, inn, out, ibias, vdd, vss). It is written by `python3 cells/ulv_opamp/veriloga.py RUN` from the figures at tt_cold in the spec/values.csv of a signoff run, and from the bias current, Miller capacitor and sink mirror of the sizing table. The first line of the file names the script and the run, and the second names the netlist that the run measured. `make veriloga OPAMP_RUN=RUN` writes the model and compiles it with OpenVAF into build/views/ulv_opamp.osdi. The committed model comes from `signoff run -j 2 -v signoff/opamp.toml --out build/views/signoff` on the layout netlist.
+cells/ulv_opamp/ulv_opamp.va is a Verilog-A model of ulv_opamp for system simulation, with the ports of the subcircuit in its order (inp, inn, out, ibias, vdd, vss). It is written by `python3 cells/ulv_opamp/veriloga.py RUN` from the figures at tt_cold in the spec/values.csv of a signoff run, and from the bias current, Miller capacitor and sink mirror of the sizing table. The first line of the file names the script and the run, and the second names the netlist that the run measured. `make veriloga OPAMP_RUN=RUN` writes the model and compiles it with OpenVAF into build/views/ulv_opamp.osdi. The committed model comes from the run that CI's `signoff run -v signoff/opamp.toml` left in build/signoff/opamp on a fresh clone of a33e783, on the layout netlist. Its parameters are the same as those of the earlier run at cd8c6f5 that first wrote it; only the first line changed.
 
 ## Structure
 
