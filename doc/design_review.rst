@@ -131,7 +131,7 @@ Faults
 ------
 
 Each fault of the requirements and the architecture is a patch in tests/faults and a ``[[fault]]`` of signoff/opamp.toml.
-``signoff run -j 6 -v signoff/opamp.toml --only faults`` caught every one (doc/opamp.md gives the patches).
+CI's ``signoff run -v signoff/opamp.toml`` on fresh clones of a33e783 and ce960c9 caught every one (doc/opamp.md gives the patches). The figures below are from the run of ce960c9.
 
 .. list-table::
    :header-rows: 1

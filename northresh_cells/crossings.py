@@ -7,13 +7,11 @@ layout, which signoff's values.csv calls "layout".
 """
 
 import argparse
-import csv
 import math
 import sys
 from pathlib import Path
 
-HEADER = ["row", "where", "value", "unit", "netlist"]
-NETLISTS = ("schematic", "layout")
+from . import runs
 
 
 class CrossingsError(Exception):
@@ -22,35 +20,24 @@ class CrossingsError(Exception):
 
 def read_values(path, crossing, netlist="schematic"):
     """{row: (unit, [(point, value)])} in the order that signoff wrote the rows."""
-    if not path.is_file():
-        raise CrossingsError(f"{path} is missing")
-    with path.open(newline="") as handle:
-        lines = list(csv.reader(handle))
-    if not lines or lines[0] != HEADER:
-        raise CrossingsError(f"{path} does not begin with the header {','.join(HEADER)}")
+    try:
+        values = runs.read_values(path)
+    except runs.RunError as error:
+        raise CrossingsError(str(error)) from None
 
     rows = {}
-    for number, line in enumerate(lines[1:], start=2):
-        if len(line) != len(HEADER):
-            raise CrossingsError(f"{path} line {number} has {len(line)} fields, not {len(HEADER)}")
-        name, where, text, unit, found = line
-        corner, _, point = where.partition(" ")
-        if corner != crossing:
-            raise CrossingsError(f"{path} line {number} is at {corner}, not {crossing}")
-        if found != netlist:
-            raise CrossingsError(f"{path} line {number} is on the {found} netlist, not the {netlist}")
-        try:
-            value = float(text)
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise CrossingsError(f"{path} line {number} holds {text!r}, which is not a finite number")
-        row_unit, points = rows.setdefault(name, (unit, []))
-        if unit != row_unit:
-            raise CrossingsError(f"{path} line {number} gives row {name} in {unit}, not {row_unit}")
+    for value in values:
+        if value.corner != crossing:
+            raise CrossingsError(f"{path} line {value.line} is at {value.corner}, not {crossing}")
+        if value.netlist != netlist:
+            raise CrossingsError(f"{path} line {value.line} is on the {value.netlist} netlist, not the {netlist}")
+        row_unit, points = rows.setdefault(value.row, (value.unit, []))
+        if value.unit != row_unit:
+            raise CrossingsError(f"{path} line {value.line} gives row {value.row} in {value.unit}, not {row_unit}")
+        point = value.point.strip()
         if point in (known for known, _ in points):
-            raise CrossingsError(f"{path} line {number} repeats row {name} at {where}")
-        points.append((point, value))
+            raise CrossingsError(f"{path} line {value.line} repeats row {value.row} at {value.where}")
+        points.append((point, value.value))
     return rows
 
 
@@ -93,11 +80,11 @@ def read_crossing(folder, crossing, benches, netlist="schematic"):
 
 
 def table(folder, crossings, benches, netlist="schematic"):
-    if netlist not in NETLISTS:
-        raise CrossingsError(f"netlist {netlist!r} is neither of {', '.join(NETLISTS)}")
-    runs = [read_crossing(Path(folder), crossing, benches, netlist) for crossing in crossings]
-    first, _ = runs[0]
-    for crossing, (rows, _) in zip(crossings, runs):
+    if netlist not in runs.NETLISTS:
+        raise CrossingsError(f"netlist {netlist!r} is neither of {', '.join(runs.NETLISTS)}")
+    done = [read_crossing(Path(folder), crossing, benches, netlist) for crossing in crossings]
+    first, _ = done[0]
+    for crossing, (rows, _) in zip(crossings, done):
         if [(name, unit) for name, (unit, _) in rows.items()] != [(name, unit) for name, (unit, _) in first.items()]:
             raise CrossingsError(f"{crossing} holds the rows {', '.join(rows)}, "
                                  f"where {crossings[0]} holds {', '.join(first)}")
@@ -105,7 +92,7 @@ def table(folder, crossings, benches, netlist="schematic"):
     lines = ["| Row | Unit | " + " | ".join(crossings) + " |", "|---|---|" + "---|" * len(crossings)]
     for name, (unit, _) in first.items():
         cells = []
-        for rows, statuses in runs:
+        for rows, statuses in done:
             figures = " / ".join(f"{value:.4g} at {point}" if point else f"{value:.4g}" for point, value in rows[name][1])
             cells.append(f"{figures}, {statuses[name]}")
         lines.append(f"| {name} | {unit} | " + " | ".join(cells) + " |")

@@ -216,12 +216,13 @@ def pending_rows(path):
     return rows
 
 
-def provenance(figure, lines):
+def save(figure, path, lines):
+    """The figure with its provenance lines at the foot, written as a PNG of at most LARGEST_PNG bytes."""
+    import matplotlib.pyplot as plt
+
     figure.text(0.01, 0.01, "\n".join(lines), fontsize=6, color="0.35", va="bottom")
-
-
-def save(figure, path):
     figure.savefig(path, dpi=90, metadata={"Software": None})
+    plt.close(figure)
     if path.stat().st_size > LARGEST_PNG:
         raise DatasheetError(f"{path} is {path.stat().st_size} bytes, over {LARGEST_PNG}")
 
@@ -246,9 +247,7 @@ def plot_offset(samples, path, lines):
     for axes in grid[:, 0]:
         axes.set_ylabel("samples", fontsize=8)
     figure.subplots_adjust(bottom=0.24, hspace=0.45)
-    provenance(figure, lines)
-    save(figure, path)
-    plt.close(figure)
+    save(figure, path, lines)
 
 
 def plot_bode(data, path, lines):
@@ -265,9 +264,7 @@ def plot_bode(data, path, lines):
     phase.set_xlabel("frequency (Hz)")
     magnitude.legend(fontsize=7)
     figure.subplots_adjust(bottom=0.2)
-    provenance(figure, lines)
-    save(figure, path)
-    plt.close(figure)
+    save(figure, path, lines)
 
 
 def plot_step(data, path, lines):
@@ -282,9 +279,7 @@ def plot_step(data, path, lines):
     axes.set_ylabel("voltage (mV)")
     axes.legend(fontsize=7)
     figure.subplots_adjust(bottom=0.28)
-    provenance(figure, lines)
-    save(figure, path)
-    plt.close(figure)
+    save(figure, path, lines)
 
 
 def write(run=RUN, config=CONFIG, doc=DOC, work=WORK, pending=PENDING, views=VIEWS, command=None,
@@ -381,8 +376,8 @@ def write(run=RUN, config=CONFIG, doc=DOC, work=WORK, pending=PENDING, views=VIE
     else:
         text += [f"There is no layout picture ({LAYOUT} does not exist).", ""]
     if area:
-        where = f"{area[0].corner}{area[0].point}"
-        text += [f"The area of the layout is {number(area[0].value)} {area[0].unit}, measured by signoff on {where}.",
+        text += [f"The area of the layout is {number(area[0].value)} {area[0].unit}, measured by signoff on "
+                 f"{area[0].where}.",
                  ""]
     else:
         text += ["The area was not measured, because the run holds no layout figure.", ""]

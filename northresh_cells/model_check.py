@@ -186,7 +186,7 @@ def main(argv=None):
     print(" ".join(["signoff", *command[1:]]).replace(f"{runs.ROOT}/", ""))
     print(table(lines, netlist))
     status = 0
-    if (generated == "schematic") != (netlist == "schematic"):
+    if generated != netlist:
         print(f"{args.model} was generated from the {generated} netlist, but signoff measures the {netlist} netlist")
         status = 1
     misses = [line for line in lines if not line.met]

@@ -7,12 +7,12 @@ import re
 import shutil
 import subprocess
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
 # signoff writes "layout" in values.csv for the extracted netlist
-NETLISTS = ("schematic", "layout", "extracted")
+NETLISTS = ("schematic", "layout")
 CELL = "ulv_opamp"
 ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=([-+0-9.eE]+|nan|inf|-inf)(?:,\s*|$)")
@@ -30,6 +30,8 @@ class Value:
     value: float
     unit: str
     netlist: str
+    # the line of values.csv that holds the value, for messages
+    line: int = field(default=0, compare=False)
 
     @property
     def where(self):
@@ -64,7 +66,7 @@ def read_values(path):
             value = math.nan
         if not math.isfinite(value):
             raise RunError(f"{path} line {number} holds {text!r} for {row}, which is not a finite number")
-        values.append(Value(row, match[1], match[2], value, unit, netlist))
+        values.append(Value(row, match[1], match[2], value, unit, netlist, number))
     if not values:
         raise RunError(f"{path} holds no value")
     return values

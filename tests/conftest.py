@@ -25,6 +25,13 @@ def built():
     return BUILT
 
 
+def replace_once(path, old, new):
+    """Edit a test's copy of a file: the first old becomes new, and old must be there."""
+    text = path.read_text()
+    assert old in text, f"{old!r} is not in {path}"
+    path.write_text(text.replace(old, new, 1))
+
+
 def magic(script, folder):
     path = Path(folder) / "run.tcl"
     path.write_text(script)

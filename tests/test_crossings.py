@@ -2,7 +2,7 @@ import shutil
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, replace_once
 from northresh_cells.crossings import CrossingsError, main, table
 
 # signoff's own spec files from two crossing runs of the schematic, and from the same two on the extracted netlist
@@ -31,10 +31,7 @@ def extracted(tmp_path):
 
 
 def edit(runs, crossing, name, old, new):
-    path = runs / crossing / "spec" / name
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new, 1))
+    replace_once(runs / crossing / "spec" / name, old, new)
 
 
 def drop_row(runs, crossing, row, about):

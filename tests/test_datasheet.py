@@ -2,7 +2,7 @@ import shutil
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, replace_once
 from northresh_cells import datasheet, runs
 from northresh_cells.datasheet import DatasheetError
 
@@ -36,10 +36,7 @@ def run(tmp_path):
 
 
 def edit(run, old, new):
-    path = run / "spec" / "values.csv"
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new, 1))
+    replace_once(run / "spec" / "values.csv", old, new)
 
 
 def write(run, tmp_path):

@@ -6,7 +6,7 @@ import shutil
 
 import pytest
 
-from conftest import ROOT, tool
+from conftest import ROOT, replace_once, tool
 from northresh_cells import model_check, runs
 from northresh_cells.model_check import FIGURES, CheckError, agrees, compare
 
@@ -33,10 +33,7 @@ def run(tmp_path):
 
 
 def edit(run, old, new):
-    path = run / "spec" / "values.csv"
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new, 1))
+    replace_once(run / "spec" / "values.csv", old, new)
 
 
 def parameter(text, name):

@@ -181,7 +181,7 @@ The LEF cells/ulv_opamp/ulv_opamp.lef is written by Magic (`lef write ulv_opamp 
 
 ## Faults
 
-Each fault is a patch under tests/faults, planted by signoff in a copy of the project. Its `build` remakes what the patch touches, and the fault must turn the named item from pass to fail. The first lines of every patch say that it is a deliberate test bug. `signoff run -j 6 -v signoff/opamp.toml --only faults` caught 7 of 7 (the two ring faults were run in a scratch copy with `make check-dtmos` before they were listed).
+Each fault is a patch under tests/faults, planted by signoff in a copy of the project. Its `build` remakes what the patch touches, and the fault must turn the named item from pass to fail. The first lines of every patch say that it is a deliberate test bug. `signoff run -j 6 -v signoff/opamp.toml --only faults` caught 7 of 7 while the faults were written (the two ring faults were run in a scratch copy with `make check-dtmos` before they were listed). CI's `signoff run -v signoff/opamp.toml` on fresh clones of a33e783 and ce960c9 caught 7 of 7 as well, and the figures below are from the run of ce960c9.
 
 | fault | patch | caught by | figure |
 |---|---|---|---|
@@ -189,7 +189,7 @@ Each fault is a patch under tests/faults, planted by signoff in a copy of the pr
 | miller_reduced | Miller capacitor cut from 1.05 pF to 0.70 pF (2 x 2 units in place of 2 x 3) | spec:phase_margin | 49.1 degrees at ff_cold |
 | strap_open | gate bar of the pair's left A well (M4) stopped short of its inner ring | lvs | gates and body of M4's left well on nets of their own |
 | dummy_short | metal1 from the drain bus of M5 to the pad of its well's ring, the dummies' net | lvs | INN joined to d5 |
-| well_spacing | fold mirror placed 0.5 um into the bias mirror's cell in place of 6 um above it | drc | nwell.2a, 1.27 um |
+| well_spacing | fold mirror placed 0.5 um into the bias mirror's cell in place of 6 um above it | drc | nwell.2a, the 1.27 um spacing rule, at (21.4, 78.3) um |
 | tap_ring_missing | inner ring of M4's left well removed, one tap contact kept under the strap | make check-dtmos | "ulv_opamp XPAIR/XMA1 FAIL: inner ring open" |
 | guard_ring_missing | substrate ring of M10's well removed, one tap kept under its VSS pad | make check-dtmos | "ulv_opamp XOUT/XM1 FAIL: substrate ring open" |
 

@@ -58,7 +58,7 @@ Magic books the diffusion of a gate net's dummies unevenly (one dummy takes the 
 
 A trailing key y folds a mirror into rows, so `current_mirror_n_w20_l1_f2_r60_o1_y2` draws the 1:60 mirror in two rows stacked inside one substrate ring (in `dp`, one n-well with one inner n-tap ring). Every row holds the same share of the reference and of each output, is common-centroid on its own and has a dummy at each end. The rows' source buses are joined by a metal1 lane at the left and each output's metal2 buses by a metal1 lane of its own at the right, and every port keeps one net and one label, on the bottom row. A row count of zero, or one that does not divide every device's finger count, is refused. Where the outputs' ratios differ, r lists one ratio for each output joined by x, so `current_mirror_dp_w10_l4_f2_r1x0p5_o2` gives OUT1 two fingers and OUT2 one.
 
-Every catalogue mirror has a bench of its own, ratio_CELL, at its design current (20 nA into REF, 10 nA for the op-amp's first-stage mirrors), with every output held at the reference's drain voltage by an ideal follower, and a ratio row of the project's own at 1 percent. In `signoff run signoff/primitives.toml` the worst is 0.48 percent (ratio_dp_w10_l4_f2_r1_o2 at ss_hot). The DTMOS mirrors read above the solver's resolution because the forward-biased source-body junctions of their fingers feed current into REF that the reference device does not conduct (2.2 pA of 20 nA at tt_cold).
+Every catalogue mirror has a bench of its own, ratio_CELL, at its design current (20 nA into REF, 10 nA for the op-amp's first-stage mirrors), with every output held at the reference's drain voltage by an ideal follower, and a ratio row of the project's own at 1 percent. In CI's `signoff run -v signoff/primitives.toml` on a fresh clone of ce960c9 the worst is 0.48 percent (ratio_dp_w10_l4_f2_r1_o2 at ss_hot). The DTMOS mirrors read above the solver's resolution because the forward-biased source-body junctions of their fingers feed current into REF that the reference device does not conduct (0.011 percent of 20 nA, 2.2 pA, for ratio_dp_w10_l4_f2_r1_o2 at tt_cold in the same run).
 
 ## MIM arrays
 

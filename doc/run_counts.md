@@ -32,7 +32,7 @@ One run of each op-amp bench at tt_cold, timed with `ngspice -b run.sp` in signo
 
 ## The extracted op-amp and its faults
 
-Since the layout exists, every op-amp row runs on the extracted netlist with R and C (13,405 resistors and 196 capacitors of wiring). `signoff run -j 6 -v signoff/opamp.toml` took 368 s in all, of which the spec check took 367 s for its 223 runs, about 10 s a run on one core against 0.4 to 3 s on the schematic. The offset bench's 180 samples are the largest share. The seven faults ran in parallel, one core each, and their builds and checks took about 3 minutes from the first build to the last verdict. In a full run the faults reuse the clean run's figures. With `--only faults` signoff repeats the whole clean spec check on one core first, which took 40 minutes here, so that option is for single faults only. The configurations still run at once under `make -j`, and the op-amp sets CI's wall time.
+Since the layout exists, every op-amp row runs on the extracted netlist with R and C (13,405 resistors and 196 capacitors of wiring). `signoff run -j 6 -v signoff/opamp.toml`, in a run made while the layout was written whose commit was not recorded, took 368 s in all, of which the spec check took 367 s for its 223 runs, about 10 s a run on one core against 0.4 to 3 s on the schematic. The offset bench's 180 samples are the largest share. The seven faults ran in parallel, one core each, and their builds and checks took about 3 minutes from the first build to the last verdict. In a full run the faults reuse the clean run's figures. With `--only faults` signoff repeats the whole clean spec check on one core first, which took 40 minutes here, so that option is for single faults only. The configurations still run at once under `make -j`, and the op-amp sets CI's wall time.
 
 One run of each op-amp bench on the extracted netlist, timed with `ngspice -b run.sp` three times in the run folders that CI's `signoff run -v signoff/opamp.toml` left in a clean clone of a33e783, while four other cores ran the 300-sample offset study:
 
@@ -48,4 +48,4 @@ One run of each op-amp bench on the extracted netlist, timed with `ngspice -b ru
 
 The offset bench is the cost: its 180 samples take about 1,260 s of one core, against about 360 s for the 18 loop runs of the locked and common-mode rows. The other 25 runs together take about 310 s.
 
-In that CI run (`.ci/run` on a fresh clone of a33e783 with an empty HOME, 19.5 minutes from start to end, with the 300-sample study running beside it), the op-amp's sign-off as `make signoff` runs it took 570 s for the spec check and 136 s for the seven faults, and about 40 s for drc, lvs, pex, lef and rebuilt. pytest took 492 s before it. CI stays well within its 60 minutes.
+In that CI run (`.ci/run` on a fresh clone of a33e783 with an empty HOME, 19.5 minutes from start to end, with the 300-sample study running beside it), the op-amp's sign-off as `make signoff` runs it took 570 s for the spec check and 136 s for the seven faults, and about 40 s for drc, lvs, pex, lef and rebuilt. pytest took 492 s before it. In CI's run of ce960c9 on a fresh clone, with nothing beside it, the spec check took 372 s, the faults 151 s, pytest 511 s and the whole of `.ci/run` 18.5 minutes. CI stays well within its 60 minutes.
