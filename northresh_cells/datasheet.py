@@ -297,20 +297,19 @@ def write(run=RUN, config=CONFIG, doc=DOC, work=WORK, pending=PENDING, views=VIE
     revision = runs.revision(root)
     command = command or f"python3 -m northresh_cells.datasheet {shown(run, root)}"
 
-    # loop and step data on the run's netlist
+    # loop gain as the run's loop bench wrote it; the step is not a signoff bench, so it runs here
+    bode = {corner: read_columns(run / "spec" / "loop" / corner / "bode.txt") for corner in (worst, best)}
     chosen = list(dict.fromkeys([worst, best, TYPICAL]))
-    output, sim = runs.simulate(views, ["bode", "step"], chosen, work, netlist, root)
+    output, sim = runs.simulate(views, ["step"], chosen, work, netlist, root)
     sim_text = " ".join(["signoff", *sim[1:]]).replace(str(root) + "/", "")
-    bode = {corner: read_columns(work / "spec" / "bode" / corner / "bode.txt") for corner in (worst, best)}
     step = {corner: read_columns(work / "spec" / "step" / corner / "step.txt") for corner in chosen}
-    replotted = {corner: runs.bench_figures(output, "bode", corner) for corner in (worst, best)}
     overshoot = {corner: runs.bench_figures(output, "step", corner)["overshoot_pct"] for corner in chosen}
 
     doc.mkdir(parents=True, exist_ok=True)
     drawn = f"drawn by {command} at {revision}"
     plot_offset(samples, doc / "ulv_opamp_offset.png", [f"offset samples of the signoff run in {shown(run, root)}",
                                                           drawn])
-    plot_bode(bode, doc / "ulv_opamp_bode.png", [f"simulated by {sim_text}", drawn])
+    plot_bode(bode, doc / "ulv_opamp_bode.png", [f"loop bench of the signoff run in {shown(run, root)}", drawn])
     plot_step(step, doc / "ulv_opamp_step.png", [f"simulated by {sim_text}", drawn])
 
     area = [value for value in values if value.row == "area"]
@@ -324,7 +323,7 @@ def write(run=RUN, config=CONFIG, doc=DOC, work=WORK, pending=PENDING, views=VIE
         "",
         f"Every figure below comes from the signoff run in {shown(run, root)} on the {netlist} netlist, "
         f"whose verdict was {report['verdict']}. The datasheet was written by `{command}` at {revision}, "
-        f"and its loop and step plots were simulated at the same tree by `{sim_text}`.",
+        f"and its step plot was simulated at the same tree by `{sim_text}`.",
         "",
         "## Pins",
         "",
@@ -348,13 +347,8 @@ def write(run=RUN, config=CONFIG, doc=DOC, work=WORK, pending=PENDING, views=VIE
         "## Loop gain",
         "",
         f"The loop gain of the unity-gain buffer is plotted at the corners of the least and the greatest phase "
-        f"margin, {worst} ({number(phase[worst])} deg in the run) and {best} ({number(phase[best])} deg). "
-        "The plot's own simulation printed:",
-        "",
-        "| corner | DC gain (dB) | UGF (kHz) | phase margin (deg) |",
-        "|---|---|---|---|",
-        *[f"| {corner} | {number(figures['dc_gain_db'])} | {number(figures['ugf_khz'])} "
-          f"| {number(figures['phase_margin_deg'])} |" for corner, figures in replotted.items()],
+        f"margin, {worst} ({number(phase[worst])} deg in the run) and {best} ({number(phase[best])} deg), "
+        "from the curves that the run's loop bench wrote.",
         "",
         "![loop gain](ulv_opamp_bode.png)",
         "",

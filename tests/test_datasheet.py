@@ -6,8 +6,10 @@ from conftest import ROOT, replace_once
 from northresh_cells import datasheet, runs
 from northresh_cells.datasheet import DatasheetError
 
-# report.json and values.csv of a signoff run on the layout netlist
+# report.json and values.csv of a signoff run on the layout netlist, and the loop bench's curves at the
+# corners of the least and the greatest phase margin
 FIXTURES = ROOT / "tests" / "fixtures" / "views"
+LOOP_CORNERS = ["ff_cold", "ff_hot"]
 CORNERS = ["tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 SAMPLES = 30
 SECTIONS = ["# ulv_opamp datasheet", "## Pins", "## Figures by corner", "## Offset", "## Loop gain",
@@ -30,6 +32,9 @@ def run(tmp_path):
     (folder / "spec").mkdir(parents=True)
     shutil.copy(FIXTURES / "report.json", folder / "report.json")
     shutil.copy(FIXTURES / "values.csv", folder / "spec" / "values.csv")
+    for corner in LOOP_CORNERS:
+        (folder / "spec" / "loop" / corner).mkdir(parents=True)
+        shutil.copy(FIXTURES / "loop" / corner / "bode.txt", folder / "spec" / "loop" / corner / "bode.txt")
     for corner in CORNERS:
         write_samples(folder, corner, SAMPLES)
     return folder
@@ -78,6 +83,13 @@ def test_missing_report_fails(run, tmp_path):
     (run / "report.json").unlink()
     with pytest.raises(runs.RunError):
         write(run, tmp_path)
+
+
+def test_missing_loop_curve_fails(run, tmp_path):
+    (run / "spec" / "loop" / "ff_hot" / "bode.txt").unlink()
+    with pytest.raises(DatasheetError, match="loop/ff_hot/bode.txt is missing"):
+        write(run, tmp_path)
+    assert not (tmp_path / "work").exists()
 
 
 def test_missing_offset_sample_fails(run, tmp_path):

@@ -33,5 +33,8 @@ let phase_margin_deg = 180 + crossing_phase
 echo "dc_gain_db = $&dc_gain_db"
 echo "ugf_khz = $&ugf_khz"
 echo "phase_margin_deg = $&phase_margin_deg"
+
+* the curve itself, for the datasheet's plot
+wrdata bode.txt loop_db loop_phase
 .endc
 .end
