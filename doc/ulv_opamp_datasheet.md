@@ -2,7 +2,7 @@
 
 ulv_opamp is a two-stage DTMOS op-amp for a 0.5 V supply split as +0.25 V and -0.25 V, biased by 20 nA sunk at IBIAS and compensated for a 10 pF load. The design is described in the document ulv_opamp.
 
-Every figure below comes from the signoff run in build/signoff/opamp on the layout netlist, whose verdict was PASS. The datasheet was written by `python3 -m northresh_cells.datasheet build/signoff/opamp` at commit a33e783, and its loop and step plots were simulated at the same tree by `signoff sim cells/ulv_opamp/views.toml bode step --corner ff_cold,ff_hot,tt_cold -j 2 --out build/views/datasheet`.
+Every figure below comes from the signoff run in build/signoff/opamp on the layout netlist, whose verdict was PASS. The datasheet was written by `python3 -m northresh_cells.datasheet build/signoff/opamp` at commit ec66bd7, and its step plot was simulated at the same tree by `signoff sim cells/ulv_opamp/views.toml step --corner ff_cold,ff_hot,tt_cold -j 2 --out build/views/datasheet`.
 
 ## Pins
 
@@ -47,12 +47,7 @@ The histogram holds every mismatch sample of the offset bench in the run, at eac
 
 ## Loop gain
 
-The loop gain of the unity-gain buffer is plotted at the corners of the least and the greatest phase margin, ff_cold (58.14 deg in the run) and ff_hot (62.28 deg). The plot's own simulation printed:
-
-| corner | DC gain (dB) | UGF (kHz) | phase margin (deg) |
-|---|---|---|---|
-| ff_cold | 61.23 | 36.82 | 58.14 |
-| ff_hot | 56.26 | 30.57 | 62.28 |
+The loop gain of the unity-gain buffer is plotted at the corners of the least and the greatest phase margin, ff_cold (58.14 deg in the run) and ff_hot (62.28 deg), from the curves that the run's loop bench wrote.
 
 ![loop gain](ulv_opamp_bode.png)
 
