@@ -125,7 +125,7 @@ Findings T2 and T3 were then run on the schematic of the first sizing with the p
      - The offset rows judge mean plus 3 sigma from 30 samples, an estimate that spreads by about 14 percent. offset_neg at ff_hot was 14.79 mV, so a landing that changes nothing that matters fails about one time in fifteen.
      - medium
      - Design target of 11 mV for both signs from 300 fixed-seed samples at every corner, outside CI. The limit stays 15 mV.
-     - ``signoff sim -j 3 --out build/mc300/run60 signoff/opamp.toml offset --schematic --samples 300 --seed 1`` at six corners: 8.94 mV (offset, ff_hot) and 9.03 mV (offset_neg, ss_hot) at worst. On the extracted netlist at a33e783 (``signoff sim -j 4 --out build/mc300/ext300 signoff/opamp.toml offset --samples 300 --seed 1``, six corners): 8.64 mV (offset, ff_hot) and 8.79 mV (offset_neg, ss_hot) at worst. The offset budget (``python3 -m northresh_cells.analysis offset``) predicts the sigma within 6 percent of signoff's 30 samples at every corner, with the input pair's share the largest (doc/opamp.md).
+     - ``signoff sim -j 3 --out build/mc300/run60 signoff/opamp.toml offset --schematic --samples 300 --seed 1`` at six corners: 8.94 mV (offset, ff_hot) and 9.03 mV (offset_neg, ss_hot) at worst. On the extracted netlist at a33e783 (``signoff sim -j 4 --out build/mc300/ext300 signoff/opamp.toml offset --samples 300 --seed 1``, six corners): 8.64 mV (offset, ff_hot) and 8.79 mV (offset_neg, ss_hot) at worst. The offset budget (``python3 -m northresh_cells.analysis offset`` at 0b55f7a) predicts the sigma 5.0 to 6.4 percent under signoff's 30 samples at every corner, with the input pair's share the largest (table in doc/opamp.md, section Offset budget).
 
 Faults
 ------

@@ -79,10 +79,11 @@ def test_clean_catalogue_cell_passes(built, cell):
     lines = output.strip().splitlines()
     devices = [line for line in lines if line.startswith(f"{cell} XM")]
     rings = [line for line in lines if line.startswith(f"{cell} n-tap ring") or line.startswith(f"{cell} p-tap ring")]
-    assert len(devices) + len(rings) + 2 == len(lines), output
+    assert len(devices) + len(rings) + 3 == len(lines), output
     assert devices and rings, output
     assert all(line.endswith(" pass") for line in devices + rings), output
-    assert lines[len(rings)] == f"ring check {cell}: {len(rings)} closed tap rings, {len(rings)} pass, 0 fail"
+    assert lines[0].startswith(f"{cell} substrate taps (") and lines[0].endswith(") pass"), output
+    assert lines[1 + len(rings)] == f"ring check {cell}: {len(rings)} closed tap rings, {len(rings)} pass, 0 fail"
     assert lines[-1] == f"dtmos check {cell}: {len(devices)} DTMOS devices, {len(devices)} pass, 0 fail", output
 
 
@@ -141,6 +142,14 @@ def test_planted_cases_cover_every_ring():
 
 # two devices in one cell, in both orders
 
+def lift_vss(layout, cell, top, move):
+    """The cell's VSS labels repeated in the top cell, as a block that wires the cell's rings to VSS has them."""
+    label = layout.layer(68, 5)
+    for shape in cell.each_shape(label):
+        if shape.is_text() and shape.text.string == "VSS":
+            top.shapes(label).insert(shape.text.transformed(move))
+
+
 def _pair(built, planted, folder, first_bad):
     clean, bad = "dtmos_pfet_w20_l1_f4", "dtmos_pfet_w4_l2_f2"
     layout = db.Layout()
@@ -155,6 +164,7 @@ def _pair(built, planted, folder, first_bad):
         instances.reverse()
     for cell, x in instances:
         top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Vector(x, 0))))
+        lift_vss(layout, cell, top, db.Trans(db.Vector(x, 0)))
     gds = folder / "pair_case.gds"
     layout.write(str(gds))
 
@@ -194,6 +204,9 @@ def _with_far_ring(source, folder, cell, far_first, distance=3.0):
         ring.shapes(layout.layer(*pair)).insert(db.Region(outer) - db.Region(inner))
     cuts = db.Region(inner.enlarged(230)) - db.Region(inner.enlarged(60))
     ring.shapes(layout.layer(66, 44)).insert(cuts)
+    # li over the ring with a VSS label, so the far ring is on the rail like the near one
+    ring.shapes(layout.layer(67, 20)).insert(db.Region(outer) - db.Region(inner))
+    ring.shapes(layout.layer(67, 5)).insert(db.Text("VSS", db.Trans(db.Vector(outer.left + 145, outer.center().y))))
     top = layout.create_cell(cell)
     children = [original, ring] if not far_first else [ring, original]
     for child in children:
@@ -457,6 +470,50 @@ def test_side_by_side_placements_follow_the_labels(built, tmp_path, order):
     assert layout.um(placed[right].origin.x) == pytest.approx(8.88)
 
 
+@pytest.mark.parametrize("order", ORDERS)
+def test_rings_apart_on_top_labels_pass(built, tmp_path, order):
+    gds, schematic = side_by_side(built, tmp_path, "apart", *order)
+    status, output = run_check(gds, schematic)
+    assert status == 0, output
+    assert "side_by_side substrate taps (2) pass" in output
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_ring_tied_by_the_substrate_alone_fails(built, tmp_path, order):
+    # X2's substrate ring carries its own cell's VSS label, which names the net inside the cell only
+    gds, schematic = side_by_side(built, tmp_path, "apart", "--labels", "no_second_vss", *order)
+    status, output = run_check(gds, schematic)
+    assert status == 1, output
+    lines = output.splitlines()
+    substrate = next(line for line in lines if line.startswith("side_by_side substrate taps (2) FAIL: "))
+    assert substrate.count("is on no port of the top cell, so only the substrate ties it") == 1, output
+    # X2's ring starts 1.76 um left of its cell's origin
+    assert f"the tap at ({'-1.760' if order else '9.120'}, -2.960)" in substrate, output
+    for finger in ("XM1", "XM2"):
+        assert f"side_by_side X2/{finger} FAIL: substrate ring is not on VSS" in lines, output
+        assert f"side_by_side X1/{finger} pass" in lines, output
+
+
+def test_shared_ring_needs_one_top_label(built, tmp_path):
+    gds, schematic = side_by_side(built, tmp_path, "clean", "--labels", "no_second_vss")
+    status, output = run_check(gds, schematic)
+    assert status == 0, output
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_ring_on_another_top_port_fails(built, tmp_path, order):
+    gds, schematic = side_by_side(built, tmp_path, "apart", "--labels", "second_gnd", *order)
+    status, output = run_check(gds, schematic)
+    assert status == 1, output
+    assert "is on GND, not on VSS" in output, output
+    assert "side_by_side X2/XM1 FAIL: substrate ring is not on VSS" in output, output
+
+
+def test_judge_substrate_without_taps_is_none(built):
+    layout = dtmos.Layout(built / "mim_array_w10_l10_r4_c4.gds", "mim_array_w10_l10_r4_c4")
+    assert dtmos.judge_substrate(layout) is None
+
+
 def test_one_gate_label_tells_the_placements_apart(built, tmp_path):
     gds, schematic = side_by_side(built, tmp_path, "clean", "--swap", "--labels", "gate")
     status, output = run_check(gds, schematic)
@@ -515,8 +572,9 @@ def test_opamp_schematic_is_read_through_its_subcircuits(opamp_schematic):
                        if path and catalogue.has_dtmos(instance.subcircuit)}
 
 
-def test_opamp_row_of_catalogue_cells_passes(built, opamp_schematic, tmp_path):
-    netlist = dtmos.read_netlist(opamp_schematic, "ulv_opamp")
+def opamp_row(built, netlist, folder, vss_labels):
+    """The op-amp's catalogue cells in a row, 5 um apart and unwired; with vss_labels each cell's VSS label is
+    repeated in the top cell, as a block that wires every ring to VSS would have it."""
     layout = db.Layout()
     for name in sorted({instance.subcircuit for path, instance in netlist.instances.items() if path}):
         layout.read(str(built / f"{name}.gds"))
@@ -526,15 +584,32 @@ def test_opamp_row_of_catalogue_cells_passes(built, opamp_schematic, tmp_path):
         if not path:
             continue
         cell = layout.cell(instance.subcircuit)
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Vector(x - cell.bbox().left, 0))))
+        move = db.Trans(db.Vector(x - cell.bbox().left, 0))
+        top.insert(db.CellInstArray(cell.cell_index(), move))
+        if vss_labels:
+            lift_vss(layout, cell, top, move)
         x += cell.bbox().width() + 5000
-    gds = tmp_path / "ulv_opamp.gds"
+    gds = folder / "ulv_opamp.gds"
     layout.write(str(gds))
+    return gds
 
-    status, output = run_check(gds, opamp_schematic)
+
+def test_opamp_row_of_catalogue_cells_passes(built, opamp_schematic, tmp_path):
+    netlist = dtmos.read_netlist(opamp_schematic, "ulv_opamp")
+    status, output = run_check(opamp_row(built, netlist, tmp_path, vss_labels=True), opamp_schematic)
     count = len(dtmos.dtmos_devices(netlist.devices))
     assert status == 0, output
     assert output.strip().splitlines()[-1] == f"dtmos check ulv_opamp: {count} DTMOS devices, {count} pass, 0 fail"
+
+
+def test_opamp_row_without_top_vss_fails(built, opamp_schematic, tmp_path):
+    netlist = dtmos.read_netlist(opamp_schematic, "ulv_opamp")
+    status, output = run_check(opamp_row(built, netlist, tmp_path, vss_labels=False), opamp_schematic)
+    assert status == 1, output
+    substrate = next(line for line in output.splitlines() if line.startswith("ulv_opamp substrate taps ("))
+    pieces = int(substrate.removeprefix("ulv_opamp substrate taps (").partition(")")[0])
+    assert pieces >= 7 and substrate.count("is on no port of the top cell") == pieces, output
+    assert "FAIL: substrate ring is not on VSS" in output
 
 
 # matching by labelled nets

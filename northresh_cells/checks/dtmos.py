@@ -388,6 +388,15 @@ class Layout:
     def net_names(self, net):
         return self.labels.get(net, set())
 
+    def top_names(self, net):
+        """Names that labels of the top cell itself put on a net; a placed cell's own port labels do not count,
+        because they name the net inside that cell whether or not the top cell wires it."""
+        return {text for text, labelled in self.placements[0].labels if labelled == net and net is not None}
+
+    def tap_net(self, tap):
+        inside = tap.decompose_trapezoids()[0].bbox().center()
+        return self.net(self.tap_layer, inside)
+
     def um(self, value):
         return value * self.dbu
 
@@ -423,10 +432,7 @@ class Layout:
                 taps = self.substrate_taps if kind == "n" else self.db.Region()
             else:
                 taps = ((self.ntap if kind == "p" else self.ptap) & self.db.Region(well)).merged()
-            nets = set()
-            for tap in taps.each():
-                inside = tap.decompose_trapezoids()[0].bbox().center()
-                nets.add(self.net(self.tap_layer, inside))
+            nets = {self.tap_net(tap) for tap in taps.each()}
             self._well_nets[key] = frozenset(nets - {None})
         return self._well_nets[key]
 
@@ -703,6 +709,25 @@ def judge_rings(layout):
     return verdicts
 
 
+def judge_substrate(layout):
+    """Every substrate tap on a net that the top cell labels, on SUBSTRATE where the top cell has that port;
+    None for a cell without substrate taps. A tap that only the substrate ties to the rail passes LVS, because
+    extraction joins every tap through the substrate."""
+    taps = list(layout.substrate_taps.each())
+    if not taps:
+        return None
+    substrate = any(text == SUBSTRATE for text, _ in layout.placements[0].labels)
+    misses = []
+    for tap in sorted(taps, key=lambda item: (item.bbox().left, item.bbox().bottom)):
+        names = layout.top_names(layout.tap_net(tap))
+        where = _where(layout, tap.bbox())
+        if not names:
+            misses.append(f"the tap at {where} is on no port of the top cell, so only the substrate ties it")
+        elif substrate and SUBSTRATE not in names:
+            misses.append(f"the tap at {where} is on {', '.join(sorted(names))}, not on {SUBSTRATE}")
+    return RingVerdict(f"substrate taps ({len(taps)})", misses)
+
+
 def _inside(inner, outer):
     return outer.left <= inner.left and outer.bottom <= inner.bottom and \
         inner.right <= outer.right and inner.top <= outer.top
@@ -729,7 +754,7 @@ def _ring_around(layout, name, region, target, supply, reach=None):
     if supply is not None:
         point = layout.db.Point(ring.hull.left + 1, (ring.hull.bottom + ring.hull.top) // 2)
         net = layout.net(layout.tap_layer, point)
-        if supply not in layout.net_names(net):
+        if supply not in layout.top_names(net):
             misses.append(f"{name} is not on {supply}")
     return ring, misses
 
@@ -799,15 +824,17 @@ def judge_device(layout, device, channel, names):
 
 
 def check(gds, schematic, cell, rings=False):
-    """Verdicts on every DTMOS device and on every closed tap ring; with rings, a cell may hold no DTMOS."""
+    """Verdicts on every DTMOS device, on every closed tap ring and on the substrate taps (None where there are
+    none); with rings, a cell may hold no DTMOS."""
     netlist = read_netlist(schematic, cell)
     devices = dtmos_devices(netlist.devices)
     if not devices and not rings:
         raise CheckError(f"{schematic} holds no DTMOS device in {cell}, so there is nothing to judge")
     layout = Layout(gds, cell, {instance.subcircuit for instance in netlist.instances.values()})
+    substrate = judge_substrate(layout)
     ring_verdicts = judge_rings(layout)
     if not devices:
-        return [], ring_verdicts
+        return [], ring_verdicts, substrate
 
     channels = match(layout, netlist)
     if not any(device.name in channels for device in devices):
@@ -820,7 +847,7 @@ def check(gds, schematic, cell, rings=False):
                                              f"L = {device.l:g} um left in the layout"]))
             continue
         verdicts.append(Verdict(device, judge_device(layout, device, channels[device.name], names)))
-    return verdicts, ring_verdicts
+    return verdicts, ring_verdicts, substrate
 
 
 def main(argv=None):
@@ -834,13 +861,16 @@ def main(argv=None):
     cell = arguments.cell or Path(arguments.gds).name.removesuffix(".gds")
 
     try:
-        verdicts, ring_verdicts = check(arguments.gds, arguments.schematic, cell, arguments.rings)
+        verdicts, ring_verdicts, substrate = check(arguments.gds, arguments.schematic, cell, arguments.rings)
     except CheckError as error:
         print(f"{cell}: dtmos check cannot run: {error}")
         print(f"dtmos check {cell}: ERROR")
         return 2
 
-    # rings first, so that the last line stays the DTMOS count
+    # substrate and rings first, so that the last line stays the DTMOS count
+    failed_substrate = bool(substrate and substrate.misses)
+    if substrate:
+        print(f"{cell} {substrate.name} " + (f"FAIL: {'; '.join(substrate.misses)}" if substrate.misses else "pass"))
     failed_rings = 0
     for verdict in ring_verdicts:
         if verdict.misses:
@@ -859,7 +889,7 @@ def main(argv=None):
         else:
             print(f"{cell} {verdict.device.name} pass")
     print(f"dtmos check {cell}: {len(verdicts)} DTMOS devices, {len(verdicts) - failed} pass, {failed} fail")
-    return 1 if failed or failed_rings else 0
+    return 1 if failed or failed_rings or failed_substrate else 0
 
 
 if __name__ == "__main__":

@@ -19,6 +19,9 @@ GATE_CONTACT = (1.465, -0.530, 1.635, -0.360)
 INNER_LEFT = (-0.730, -0.530, -0.560, -0.360)
 INNER_RIGHT = (6.210, -0.530, 6.380, -0.360)
 
+# far enough apart that the two substrate rings do not touch
+APART = 10.880
+
 # n-well over the shared side, as tall as the substrate ring's hole, so both devices sit in one well
 BRIDGE = (6.620, -2.670, PITCH - 0.970, 4.060)
 
@@ -52,10 +55,11 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("folder")
     parser.add_argument("--built", required=True, help="folder of the built catalogue")
-    parser.add_argument("--case", choices=["clean", "strap_to_neighbour", "shared_well"], default="clean")
+    parser.add_argument("--case", choices=["clean", "strap_to_neighbour", "shared_well", "apart"], default="clean")
     parser.add_argument("--swap", action="store_true", help="X1 on the right, X2 on the left")
-    parser.add_argument("--labels", choices=["all", "gate", "none"], default="all",
-                        help="top labels on every port, on X1's gate only, or none")
+    parser.add_argument("--labels", choices=["all", "gate", "none", "no_second_vss", "second_gnd"], default="all",
+                        help="top labels on every port, on X1's gate and VSS only, none, all but X2's VSS, or all "
+                             "with X2's VSS named GND")
     arguments = parser.parse_args()
     built, folder = Path(arguments.built), Path(arguments.folder)
 
@@ -67,9 +71,10 @@ def main():
     second = strap_cut_copy(layout, clean) if arguments.case == "strap_to_neighbour" else clean
     top = layout.create_cell(TOP)
 
-    places = {"X1": 0.0, "X2": PITCH}
+    pitch = APART if arguments.case == "apart" else PITCH
+    places = {"X1": 0.0, "X2": pitch}
     if arguments.swap:
-        places = {"X1": PITCH, "X2": 0.0}
+        places = {"X1": pitch, "X2": 0.0}
     cells = {"X1": clean, "X2": second}
     for name, dx in places.items():
         top.insert(db.DCellInstArray(cells[name].cell_index(), db.DTrans(db.DVector(dx, 0))))
@@ -81,10 +86,11 @@ def main():
             if not label.is_text():
                 continue
             port = label.text.string
-            if arguments.labels == "none" or (arguments.labels == "gate" and (name, port) != ("X1", "G")):
+            if arguments.labels == "none" or (arguments.labels == "gate" and port != "VSS" and (name, port) != ("X1", "G")) \
+                    or (arguments.labels == "no_second_vss" and (name, port) == ("X2", "VSS")):
                 continue
             text = label.dtext.moved(db.DVector(dx, 0))
-            text.string = nets[name][port]
+            text.string = "GND" if arguments.labels == "second_gnd" and (name, port) == ("X2", "VSS") else nets[name][port]
             top.shapes(layout.layer(*LABEL)).insert(text)
 
     if arguments.case == "strap_to_neighbour":

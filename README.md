@@ -21,7 +21,7 @@ The layout check `python3 -m northresh_cells.checks.dtmos CELL.gds CELL.spice` f
 
 ## ulv_opamp
 
-The op-amp is typed out from its sizing table as a schematic (cells/ulv_opamp/schematic.py) and laid out whole from the catalogue cells (cells/ulv_opamp/layout.py), both by `make opamp`. Its LEF (cells/ulv_opamp/ulv_opamp.lef), Verilog-A model (cells/ulv_opamp/ulv_opamp.va, `make veriloga`) and datasheet (doc/ulv_opamp_datasheet.md, `make datasheet`) are committed beside their generators. doc/opamp.md gives the design, the figures after extraction, the crossings and the seven faults of signoff/opamp.toml. `make crossings` and `make crossings-extracted` run the crossing corners outside CI, on the schematic and on the extracted layout.
+The op-amp is typed out from its sizing table as a schematic (cells/ulv_opamp/schematic.py) and laid out whole from the catalogue cells (cells/ulv_opamp/layout.py), both by `make opamp`. Its LEF (cells/ulv_opamp/ulv_opamp.lef), Verilog-A model (cells/ulv_opamp/ulv_opamp.va, `make veriloga`) and datasheet (doc/ulv_opamp_datasheet.md, `make datasheet`) are committed beside their generators. doc/opamp.md gives the design, the figures after extraction, the crossings and the nine faults of signoff/opamp.toml. `make crossings` and `make crossings-extracted` run the crossing corners outside CI, on the schematic and on the extracted layout.
 
 ulv_opamp is signed off: `signoff run -v signoff/opamp.toml` ended with SIGNOFF PASS in CI's run of commit a33e783 on a fresh clone, with every row met on the extracted netlist at the six locked corners and all seven faults caught.
 

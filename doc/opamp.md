@@ -175,13 +175,32 @@ On the extracted netlist, `signoff sim -j 4 --out build/mc300/ext300 signoff/opa
 
 Both stay under the 11 mV target at every corner, with sigma 2.46 to 2.87 mV. The extracted netlist numbers its devices otherwise, so these are other draws than the schematic's, and the difference between the two tables (0.2 to 0.5 mV) is of the order of the spread of a 300-sample estimate of sigma, about 4 percent or 0.3 mV.
 
+## Offset budget
+
+The offset budget (`northresh_cells.analysis.offset_budget`, method in doc/analysis.md) shifts the threshold of each device of the buffer at analog ground by 1 mV each way to get its slope to the input-referred offset, takes the device's threshold sigma from 100 mismatch copies held at its operating point, and adds the products in quadrature. The table is from `python3 -m northresh_cells.analysis offset` at 0b55f7a on the schematic netlist (7 minutes on two cores), which also ran signoff's offset bench with 30 samples a corner (`signoff sim -j 2 ... offset --schematic --samples 30`) for the Monte Carlo sigma.
+
+| group | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| M4/M5 | 47.8 % | 44.7 % | 48.1 % | 46.6 % | 46.0 % | 38.3 % |
+| M6/M7 | 17.5 % | 16.7 % | 17.3 % | 16.1 % | 17.9 % | 17.8 % |
+| M9/M8 | 19.7 % | 19.0 % | 19.8 % | 19.2 % | 20.0 % | 20.1 % |
+| M2/M3 | 15.0 % | 19.6 % | 14.8 % | 17.8 % | 16.1 % | 23.7 % |
+| M1/M12/M13 | 0.0 % | 0.0 % | 0.0 % | 0.1 % | 0.0 % | 0.1 % |
+| M10 | 0.0 % | 0.0 % | 0.0 % | 0.0 % | 0.0 % | 0.0 % |
+| M14/M11 | 0.0 % | 0.0 % | 0.0 % | 0.1 % | 0.0 % | 0.0 % |
+| predicted sigma (mV) | 2.517 | 2.619 | 2.463 | 2.527 | 2.608 | 2.864 |
+| Monte Carlo sigma (mV) | 2.650 | 2.764 | 2.588 | 2.654 | 2.760 | 3.061 |
+| predicted over Monte Carlo | 0.950 | 0.948 | 0.952 | 0.952 | 0.945 | 0.936 |
+
+The shares are of the offset variance. The input pair takes the largest share at every corner, and the two NMOS mirrors together take about as much as the pair, as weak inversion predicts, because every device there has nearly the same gm/I. The fold mirror's share grows at ff_hot, where its slope rises from 0.61 to 0.87 mV/mV. The bias mirror, M10 and the output sink add almost nothing, because a common shift of the tail current or of the second stage does not unbalance the first stage. The budget reads 5 to 6.4 percent under signoff's 30 samples at every corner, inside the 25 percent that `analysis offset` holds it to and inside the spread of a 30-sample estimate of sigma (about 13 percent). The same 30 samples give a mean plus 3 sigma of 9.45 mV at worst (offset at ff_hot), as in the schematic table above.
+
 ## Hand-over views
 
 The LEF cells/ulv_opamp/ulv_opamp.lef is written by Magic (`lef write ulv_opamp -hide`) at the end of the layout script, so every shape but the pins is an obstruction. The ports carry their direction and use (INP, INN and IBIAS input, OUT output, VDD and VSS inout; IBIAS analog, VDD power, VSS ground, the rest signal). The committed copy is compared with the one just built by signoff's rebuilt check and judged by its lef check, which passed in `signoff run -j 4 signoff/opamp.toml --only lef,rebuilt,drc,lvs`.
 
 ## Faults
 
-Each fault is a patch under tests/faults, planted by signoff in a copy of the project. Its `build` remakes what the patch touches, and the fault must turn the named item from pass to fail. The first lines of every patch say that it is a deliberate test bug. `signoff run -j 6 -v signoff/opamp.toml --only faults` caught 7 of 7 while the faults were written (the two ring faults were run in a scratch copy with `make check-dtmos` before they were listed). CI's `signoff run -v signoff/opamp.toml` on fresh clones of a33e783 and ce960c9 caught 7 of 7 as well, and the figures below are from the run of ce960c9.
+Each fault is a patch under tests/faults, planted by signoff in a copy of the project. Its `build` remakes what the patch touches, and the fault must turn the named item from pass to fail. The first lines of every patch say that it is a deliberate test bug. `signoff run -j 6 -v signoff/opamp.toml --only faults` caught 7 of 7 while the faults were written (the two ring faults were run in a scratch copy with `make check-dtmos` before they were listed). CI's `signoff run -v signoff/opamp.toml` on fresh clones of a33e783 and ce960c9 caught 7 of 7 as well, and the figures of the first seven rows below are from the run of ce960c9. The two ring faults of the section Deleted boxes were added later, and `signoff run -j 6 -v signoff/opamp.toml` on the working tree with them caught 9 of 9 (SIGNOFF PASS, the other figures unchanged).
 
 | fault | patch | caught by | figure |
 |---|---|---|---|
@@ -192,8 +211,26 @@ Each fault is a patch under tests/faults, planted by signoff in a copy of the pr
 | well_spacing | fold mirror placed 0.5 um into the bias mirror's cell in place of 6 um above it | drc | nwell.2a, the 1.27 um spacing rule, at (21.4, 78.3) um |
 | tap_ring_missing | inner ring of M4's left well removed, one tap contact kept under the strap | make check-dtmos | "ulv_opamp XPAIR/XMA1 FAIL: inner ring open" |
 | guard_ring_missing | substrate ring of M10's well removed, one tap kept under its VSS pad | make check-dtmos | "ulv_opamp XOUT/XM1 FAIL: substrate ring open" |
+| load_ring_unwired | the via2 from XLOADB's ring pad to the VSS run left out | make check-dtmos | "ulv_opamp substrate taps (10) FAIL: the tap at (37.635, 31.960)" |
+| output_ring_unwired | the metal1 run from M10's substrate ring to the block ring left out | make check-dtmos | "ulv_opamp XOUT/XM1 FAIL: substrate ring is not on VSS" |
 
 The tail fault edits the sizing table, the input of the schematic and layout scripts, not the sizing script's own inputs. With M1 halved in the script (`TAIL_FINGERS = 1`) the search finds no design at all, because M10 would then need 89 fingers to match the fold diode, and a crash of the build is no catch. The build of tail_shrunk and miller_reduced types out the schematic again and makes the op-amp, and the layout faults make the op-amp. In a full `signoff run` the faults reuse the clean run's figures and took about 3 minutes. With `--only faults` signoff runs the clean spec check again on one core, which took 40 minutes here.
+
+## Deleted boxes
+
+A random draw deleted one painted box of the top cell at a time (the routing and rings that layout.py draws in build/opamp/ulv_opamp.tcl), redrew the block, and ran `signoff run signoff/opamp.toml --only drc,lvs` and the DTMOS check on it. 8 of 16 draws were caught by DRC or LVS. That draw was not run again. The table gives the eight that nothing caught (one box was drawn twice) and what each box was for. Each of the seven deletions was made again on a copy of the Tcl script of 0b55f7a, Magic wrote the GDS, and a KLayout XOR against the clean GDS gave the change.
+
+| layer | box (um) | what it was | change in the GDS | verdict |
+|---|---|---|---|---|
+| via2 | 37.640 38.505 37.920 38.785 (drawn twice) | the only via from the ring pad of XLOADB (M9, M8) up to the metal3 column and the VSS run on metal4 under the loads | the 0.2 um cut | real: the ring reaches VSS through the substrate alone; fault load_ring_unwired |
+| m1 | -11.295 105.905 0.310 106.205 | the only run from the substrate ring of M10 (XOUT) to the block ring | 3.3 um2 of metal1 | real: the ring that collects the current of M10's well reaches VSS through the substrate alone; fault output_ring_unwired |
+| m3 | 21.770 59.660 22.270 60.160 | metal3 pad of the via2 that takes the tail column down to the pair's source bus | the pad outside the column | none: Magic's via2 carries its own metal3, and the 0.4 um column still lands on it |
+| m4 | 1.785 73.195 2.285 73.695 | metal4 pad of the via3 at the bias mirror's REF | the pad outside the IBIAS run | none: the via3 and the metal4 run to the IBIAS pin cover the joint |
+| m3 | 23.330 48.080 23.830 48.580 | metal3 pad of the via3 where d4 turns from its column onto metal4 below the pair | the pad outside the column | none: the column and the via3 cover the joint |
+| m3 | 54.625 44.320 55.125 44.820 | metal3 pad of the via2 on XLOADB's source bus | the pad outside the column | none: the column and the via2 cover the joint, and the sources are tied on this column alone, which stays whole |
+| m1 | 30.685 44.410 31.005 44.730 | metal1 pad of the via1 on XLOADA's source bus | none | none: the cell's own source bus covers the pad |
+
+The two real faults pass LVS because Magic's extraction joins every substrate tap through the substrate, and they passed the DTMOS check because that check took the VSS label of a placed cell's own port as proof that the ring was on VSS. The check now takes the supply only from labels of the top cell, and it fails any substrate tap whose net carries no label of the top cell, or another name where the top cell has a VSS port (doc/primitives.md). Both faults are `[[fault]]` entries of signoff/opamp.toml, caught by `make check-dtmos`. A narrow route was not among the eight. The supply straps are set by the drawing rules with a large margin over their currents (section Layout), so no extracted-resistance figure was added.
 
 ## Headroom of the input pair
 

@@ -28,9 +28,9 @@ LVS sees a cut strap only as a changed net and does not see a missing guard ring
 | deep n-well ring | | closed n-tap ring over the deep n-well around the p-well, on VDD |
 | substrate ring | closed p-tap ring outside every well around the n-well, at most 2 um from it, on VSS | the same around the deep n-well |
 
-Each ring side must carry tap contacts over at least half the length of the ring's inner edge on that side. Cuts less than 1 um apart count as one run, so an ordinary contact array counts in full, while a side with a stretch of more than a micron without cuts leaves that stretch to the tap's sheet resistance. A substrate ring farther than 2 um from its well does not count as that well's ring, so a block-wide ring cannot stand in for a missing one. Rings must be rectangles, and a ring of another shape stops the check with an error. Supplies are found by the labels VSS and VDD in the layout.
+Each ring side must carry tap contacts over at least half the length of the ring's inner edge on that side. Cuts less than 1 um apart count as one run, so an ordinary contact array counts in full, while a side with a stretch of more than a micron without cuts leaves that stretch to the tap's sheet resistance. A substrate ring farther than 2 um from its well does not count as that well's ring, so a block-wide ring cannot stand in for a missing one. Rings must be rectangles, and a ring of another shape stops the check with an error. Supplies are found by the labels VSS and VDD of the top cell. A placed cell's own port labels do not count, because they name the net inside that cell whether or not the top cell wires it. Every substrate tap (a p-tap outside every well) must also be on a net that a label of the top cell names, and on VSS where the top cell has a VSS port. Magic's extraction joins all substrate taps through the substrate, so LVS passes a ring whose only tie to VSS is the substrate.
 
-The GDS may hold a hierarchy. Every cell named after a schematic subcircuit is taken as a placement of one of its instances, and the layout is read flattened after that. Where a subcircuit is placed more than once, the placements are matched to the instances by the nets that labels name. Inside each placement, schematic devices are matched to channels of the same type, W and L within 1 percent, by comparing the channel's gate net, its two diffusion nets and the tap nets of its well with the schematic's nets, and the best assignment over all devices is taken. A DTMOS device that the labelled nets cannot tell from a device on other nets stops the check. A DTMOS device also fails when its well holds a channel on another gate net, or when its gate is tied to the tap of another well (a strap on the wrong net). Every closed tap ring in the cell, DTMOS or not, must meet the side rule above, and with `--rings` the check judges the rings of a cell without DTMOS devices. The check prints one line a device and a count, and exits 1 on a miss and 2 on input that it cannot read (a missing file, a cell not in the GDS, a schematic line that it cannot parse, a schematic without DTMOS devices, or none of them found in the layout). `make check-dtmos` runs it on every catalogue cell (the plain ones with `--rings`) and on the op-amp's GDS and schematic, and CI fails on a miss.
+The GDS may hold a hierarchy. Every cell named after a schematic subcircuit is taken as a placement of one of its instances, and the layout is read flattened after that. Where a subcircuit is placed more than once, the placements are matched to the instances by the nets that labels name. Inside each placement, schematic devices are matched to channels of the same type, W and L within 1 percent, by comparing the channel's gate net, its two diffusion nets and the tap nets of its well with the schematic's nets, and the best assignment over all devices is taken. A DTMOS device that the labelled nets cannot tell from a device on other nets stops the check. A DTMOS device also fails when its well holds a channel on another gate net, or when its gate is tied to the tap of another well (a strap on the wrong net). Every closed tap ring in the cell, DTMOS or not, must meet the side rule above, and with `--rings` the check judges the rings of a cell without DTMOS devices. The check prints a line for the substrate taps, one line a ring and a device, and the counts, and exits 1 on a miss and 2 on input that it cannot read (a missing file, a cell not in the GDS, a schematic line that it cannot parse, a schematic without DTMOS devices, or none of them found in the layout). `make check-dtmos` runs it on every catalogue cell (the plain ones with `--rings`) and on the op-amp's GDS and schematic, and CI fails on a miss.
 
 ## Differential pair
 
