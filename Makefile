@@ -8,11 +8,11 @@ SOURCES := $(wildcard northresh_cells/*.py northresh_cells/primitives/*.py)
 
 CONFIGS := primitives opamp comparator multiplier memristor
 
-.PHONY: all primitives benches symbols analysis opamp check-dtmos signoff test clean FORCE
+.PHONY: all primitives benches symbols analysis opamp comparator check-dtmos signoff test clean FORCE
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: primitives benches symbols analysis opamp
+all: primitives benches symbols analysis opamp comparator
 
 primitives: $(CELLS:%=$(PRIMITIVES)/%.mag)
 
@@ -27,6 +27,7 @@ $(PRIMITIVES)/%.mag: $(PRIMITIVES)/%.tcl
 
 BENCHES := $(addprefix build/benches/primitives/,dtmos_p.sp dtmos_n.sp mirror.sp mirror_mc.sp mim.sp pair_mc.sp)
 BENCHES += $(patsubst current_mirror_%,build/benches/primitives/ratio_%.sp,$(filter current_mirror_%,$(CELLS)))
+BENCHES += $(patsubst inverter_%,build/benches/primitives/trip_%.sp,$(filter inverter_%,$(CELLS)))
 
 benches: $(BENCHES)
 
@@ -55,37 +56,68 @@ build/analysis/sizing.toml: $(ANALYSIS) $(FIXTURES)
 	@mkdir -p $(@D)
 	$(PYTHON) -m northresh_cells.analysis size --sizing $@ > build/analysis/sizing.txt
 
-# the op-amp's schematic typed out again beside the committed one, and its netlist from xschem with the
-# primitives' subcircuits after it; xschem can exit without a netlist where HOME has no .xschem folder
+# magic runs a block's layout script in its folder and writes the .mag and .gds beside it; $(1) is the cell
+define magic_block
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(1).tcl > $(1).magic.log 2>&1 < /dev/null
+	@grep -q "Generating output for cell $(1)" $(@D)/$(1).magic.log || { cat $(@D)/$(1).magic.log; exit 1; }
+	@test -s $@
+endef
+
+# a block's netlist from xschem with the primitives' subcircuits after it; $(1) is the cell and $(2) its ports.
+# xschem can exit without a netlist where HOME has no .xschem folder
+define xschem_netlist
+	@mkdir -p $(@D)/home/.xschem $(@D)/xschem
+	HOME=$(abspath $(@D)/home) xschem -n -s -q -x --tcl "set top_is_subckt 1; set undo_type memory; \
+		append XSCHEM_LIBRARY_PATH :$(abspath build/xschem)" -o $(@D)/xschem $< < /dev/null
+	@grep -q "^\.subckt $(1) $(2)$$" $(@D)/xschem/$(1).spice || { echo "xschem wrote no $(1) subcircuit"; exit 1; }
+	{ grep -v "^\.end$$" $(@D)/xschem/$(1).spice; \
+	  for cell in $$(awk '/^X/ {print $$NF}' $(@D)/xschem/$(1).spice | sort -u); do \
+		cat $(PRIMITIVES)/$$cell.spice || exit 1; done; } > $@
+endef
+
+BLOCK_PORTS := INP INN OUT IBIAS VDD VSS
+
+# the op-amp's schematic typed out again beside the committed one, its netlist and its layout
 opamp: build/opamp/ulv_opamp.sch build/opamp/ulv_opamp.spice build/opamp/ulv_opamp.mag
 
-# the layout places the catalogue cells of the schematic and routes them; magic writes .mag and .gds
+# the layout places the catalogue cells of the schematic and routes them
 build/opamp/ulv_opamp.tcl: cells/ulv_opamp/layout.py cells/ulv_opamp/schematic.py cells/ulv_opamp/sizing.toml $(CATALOGUE) $(SOURCES)
 	@mkdir -p $(@D)
 	$(PYTHON) cells/ulv_opamp/layout.py $@ $(PRIMITIVES)
 
 build/opamp/ulv_opamp.mag: build/opamp/ulv_opamp.tcl primitives
-	cd build/opamp && magic -dnull -noconsole -rcfile $(MAGICRC) ulv_opamp.tcl > ulv_opamp.magic.log 2>&1 < /dev/null
-	@grep -q "Generating output for cell ulv_opamp" build/opamp/ulv_opamp.magic.log || { cat build/opamp/ulv_opamp.magic.log; exit 1; }
-	@test -s $@
+	$(call magic_block,ulv_opamp)
 
 build/opamp/ulv_opamp.sch: cells/ulv_opamp/schematic.py cells/ulv_opamp/sizing.toml $(CATALOGUE) $(SOURCES)
 	@mkdir -p $(@D)
 	$(PYTHON) cells/ulv_opamp/schematic.py $@
 
 build/opamp/ulv_opamp.spice: cells/ulv_opamp/ulv_opamp.sch symbols primitives
-	@mkdir -p build/opamp/home/.xschem build/opamp/xschem
-	HOME=$(abspath build/opamp/home) xschem -n -s -q -x --tcl "set top_is_subckt 1; set undo_type memory; \
-		append XSCHEM_LIBRARY_PATH :$(abspath build/xschem)" -o build/opamp/xschem $< < /dev/null
-	@grep -q "^\.subckt ulv_opamp INP INN OUT IBIAS VDD VSS" build/opamp/xschem/ulv_opamp.spice || \
-		{ echo "xschem wrote no ulv_opamp subcircuit"; exit 1; }
-	{ grep -v "^\.end$$" build/opamp/xschem/ulv_opamp.spice; \
-	  for cell in $$(awk '/^X/ {print $$NF}' build/opamp/xschem/ulv_opamp.spice | sort -u); do \
-		cat $(PRIMITIVES)/$$cell.spice || exit 1; done; } > $@
+	$(call xschem_netlist,ulv_opamp,$(BLOCK_PORTS))
+
+# the continuous-time comparator: the op-amp's first stage at its sizes and two inverters
+COMPARATOR_SOURCES := cells/ct_comparator/schematic.py cells/ulv_opamp/schematic.py cells/ulv_opamp/sizing.toml \
+	$(CATALOGUE) $(SOURCES)
+
+comparator: build/comparator/ct_comparator.sch build/comparator/ct_comparator.spice build/comparator/ct_comparator.mag
+
+build/comparator/ct_comparator.tcl: cells/ct_comparator/layout.py cells/ulv_opamp/layout.py $(COMPARATOR_SOURCES)
+	@mkdir -p $(@D)
+	$(PYTHON) cells/ct_comparator/layout.py $@ $(PRIMITIVES)
+
+build/comparator/ct_comparator.mag: build/comparator/ct_comparator.tcl primitives
+	$(call magic_block,ct_comparator)
+
+build/comparator/ct_comparator.sch: $(COMPARATOR_SOURCES)
+	@mkdir -p $(@D)
+	$(PYTHON) cells/ct_comparator/schematic.py $@
+
+build/comparator/ct_comparator.spice: cells/ct_comparator/ct_comparator.sch symbols primitives
+	$(call xschem_netlist,ct_comparator,$(BLOCK_PORTS))
 
 # every catalogue cell, DTMOS cells in full and the others for their tap rings alone; each verdict is
 # printed before the status is judged
-check-dtmos: primitives opamp
+check-dtmos: primitives opamp comparator
 	@test -n "$(DTMOS_CELLS)" || { echo "the catalogue lists no DTMOS cell, or it could not be read"; exit 1; }
 	@status=0; for cell in $(CELLS); do \
 		case " $(DTMOS_CELLS) " in *" $$cell "*) rings= ;; *) rings=--rings ;; esac; \
@@ -94,6 +126,8 @@ check-dtmos: primitives opamp
 	done; \
 	$(PYTHON) -m northresh_cells.checks.dtmos build/opamp/ulv_opamp.gds build/opamp/ulv_opamp.spice --cell ulv_opamp \
 		|| status=1; \
+	$(PYTHON) -m northresh_cells.checks.dtmos build/comparator/ct_comparator.gds build/comparator/ct_comparator.spice \
+		--cell ct_comparator || status=1; \
 	exit $$status
 
 # every configuration runs at once; each verdict is kept, then all are judged together
@@ -109,55 +143,46 @@ build/verdicts/%.txt: all FORCE
 	@cat $@
 	@grep -q "^SIGNOFF " $@ || { echo "signoff run signoff/$*.toml printed no verdict"; exit 1; }
 
-# the op-amp's benches at the four crossing corners, outside make test: on the schematic (crossings)
-# and on the extracted layout (crossings-extracted)
-CROSSINGS := ss_cold_low_supply ff_hot_low_supply ss_hot_mim_low ff_hot_mim_high
-CROSSING_BENCHES := loop supply swing startup
+# a block's benches at the crossing corners of its views file, outside make test: on the schematic (crossings)
+# and on the extracted layout (crossings-extracted). BLOCK picks the block of these, veriloga and datasheet
+BLOCK ?= ulv_opamp
+BLOCK_BUILD_ulv_opamp := opamp
+BLOCK_BUILD_ct_comparator := comparator
 
 .PHONY: crossings crossings-extracted
 
-crossings: build/crossings/table.md
+crossings: build/crossings/$(BLOCK)/table.md
 	@cat $<
 
-crossings-extracted: build/crossings_ext/table.md
+crossings-extracted: build/crossings_ext/$(BLOCK)/table.md
 	@cat $<
 
-# one signoff sim run per crossing, then the table; $(1) is sim's netlist option and $(2) the netlist that
-# values.csv names. signoff sim exits 1 for a missed row as well as a failed run, so only a higher status
-# stops here; the table then fails on any row that has no value
-define crossing_runs
-	@rm -f $@
+# one signoff sim run per crossing, then the table. signoff sim exits 1 for a missed row as well as a failed
+# run, so only a higher status stops the runs; the table then fails on any row that has no value
+build/crossings/$(BLOCK)/table.md: cells/$(BLOCK)/views.toml $(BLOCK_BUILD_$(BLOCK)) FORCE
 	@mkdir -p $(@D)
-	@for crossing in $(CROSSINGS); do \
-		status=0; \
-		signoff sim -j 2 --out $(@D)/$$crossing $< $(CROSSING_BENCHES) --corner $$crossing $(1) \
-			> $(@D)/$$crossing.log 2>&1 || status=$$?; \
-		cat $(@D)/$$crossing.log; \
-		test $$status -le 1 || { echo "signoff sim stopped with status $$status at $$crossing"; exit 1; }; \
-	done
-	$(PYTHON) -m northresh_cells.crossings $(@D) $(CROSSINGS) --benches $(CROSSING_BENCHES) --netlist $(2) > $@
-endef
-
-build/crossings/table.md: cells/ulv_opamp/crossings.toml opamp FORCE
-	$(call crossing_runs,--schematic,schematic)
+	$(PYTHON) -m northresh_cells.crossings $(@D) --block $(BLOCK) --simulate --netlist schematic > $@
 
 # without --schematic signoff sim takes the extracted netlist of the layout
-build/crossings_ext/table.md: cells/ulv_opamp/crossings.toml opamp FORCE
-	$(call crossing_runs,,layout)
+build/crossings_ext/$(BLOCK)/table.md: cells/$(BLOCK)/views.toml $(BLOCK_BUILD_$(BLOCK)) FORCE
+	@mkdir -p $(@D)
+	$(PYTHON) -m northresh_cells.crossings $(@D) --block $(BLOCK) --simulate --netlist layout > $@
 
-# the op-amp's behavioural model and datasheet from one signoff run; the model is compiled for ngspice's osdi
-OPAMP_RUN ?= build/signoff/opamp
+# a block's behavioural model and datasheet from one signoff run, RUN (OPAMP_RUN for the op-amp), or else the
+# run of the block's own configuration; the model is compiled for ngspice's osdi
+RUN ?= $(OPAMP_RUN)
 
 .PHONY: veriloga datasheet
 
 veriloga:
+	@test -f cells/$(BLOCK)/veriloga.py || { echo "$(BLOCK) has no cells/$(BLOCK)/veriloga.py"; exit 1; }
 	@command -v openvaf > /dev/null || { echo "openvaf is not installed; the model cannot be compiled"; exit 1; }
-	$(PYTHON) cells/ulv_opamp/veriloga.py $(OPAMP_RUN)
+	$(PYTHON) cells/$(BLOCK)/veriloga.py $(RUN)
 	@mkdir -p build/views
-	openvaf cells/ulv_opamp/ulv_opamp.va -o build/views/ulv_opamp.osdi
+	openvaf cells/$(BLOCK)/$(BLOCK).va -o build/views/$(BLOCK).osdi
 
 datasheet:
-	$(PYTHON) -m northresh_cells.datasheet $(OPAMP_RUN)
+	$(PYTHON) -m northresh_cells.datasheet --block $(BLOCK) $(RUN)
 
 test: all
 	$(PYTHON) -m pytest -q

@@ -127,6 +127,48 @@ Findings T2 and T3 were then run on the schematic of the first sizing with the p
      - Design target of 11 mV for both signs from 300 fixed-seed samples at every corner, outside CI. The limit stays 15 mV.
      - ``signoff sim -j 3 --out build/mc300/run60 signoff/opamp.toml offset --schematic --samples 300 --seed 1`` at six corners: 8.94 mV (offset, ff_hot) and 9.03 mV (offset_neg, ss_hot) at worst. On the extracted netlist at a33e783 (``signoff sim -j 4 --out build/mc300/ext300 signoff/opamp.toml offset --samples 300 --seed 1``, six corners): 8.64 mV (offset, ff_hot) and 8.79 mV (offset_neg, ss_hot) at worst. The offset budget (``python3 -m northresh_cells.analysis offset`` at 0b55f7a) predicts the sigma 5.0 to 6.4 percent under signoff's 30 samples at every corner, with the input pair's share the largest (table in doc/opamp.md, section Offset budget).
 
+Fourth review
+-------------
+
+Before the comparators and the multiplier were begun, one reader went through the architecture's sections on them and on the tile, with short ngspice runs of PDK devices and one sign-off run on a scratch copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 25 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - coverage
+   * - U1
+     - A body-driven pfet_01v8_lvt multiplier core (200/2 um, 20 nA tail) reads k_ratio 0.61 to 0.71 at the six corners against the 0.75 row, because its gmb V_t / I is 0.21 to 0.24 where equation (12) assumes 1 - kappa (0.31 to 0.33). An nfet_01v8_lvt core reads 1.01 to 1.04.
+     - high
+     - Core devices are nfet_01v8_lvt in isolated p-wells over deep n-well. The slope is fitted over a few millivolts, and gm/I and gmb/I of the core device are kappa's second simulation.
+     - open: the multiplier's hand analysis, schematic and mult bench at six corners
+   * - U2
+     - The pfet core's common source needs +216 to +253 mV at ss and 0 C, which leaves its tail 34 mV against 3 V_t (71 mV), so the tail passes about 76 percent of its current. k_ratio divides by the measured current and cannot see it.
+     - high
+     - nfet core with its tail from VSS. The sizing holds the tail's drain-source voltage to at least 3 V_t at ss and 0 C and at 0.45 V, and the bench prints the tail voltage and current ratio, held by a row of the project's own.
+     - open: the multiplier's sizing, its bench and its own row
+   * - U3
+     - At the tile's zero crossing the last multiplier's output at zero input becomes tile current. One output mirror at 1 percent error on I_b/2 gives 0.5 percent of I_b against a full scale of 9 to 14 percent of I_b, so the pinch ratio reads 0.053 before lag and offset.
+     - high
+     - The zero-input output over full scale is printed at six corners and held by a row of the project's own from the tile's pinch budget. Lag, offset and this output share the 0.05.
+     - open: the multiplier's bench and its own row
+   * - U4
+     - A row of the project's own listed in signoff/pending fails the lock, and without the pending row a row whose bench is missing fails spec, so rows written for all three comparators at once fail CI until all three are built.
+     - high
+     - Each comparator's own rows come in the landing that builds it whole. comparator:spec:run leaves the pending list with the first of them, and the ``unbuilt:`` rows of the latches stay until their benches print.
+     - signoff/comparator.toml holds the row ct_resolve for ct_comparator alone, and comparator:spec:run has left signoff/pending (doc/comparator.md). The latches' rows come with the latches.
+   * - U5
+     - A first-cut double-tail latch put both outputs within 23 mV of opposite rails at every corner for +-5 mV, yet decided +5 mV one way at five corners and the other way at ss and 0 C. With an nvt pair the decision split three and three.
+     - high
+     - The resolve figure counts right decisions (the output named for the sign at its rail, the other at the other rail) for each sign, 2 at every corner, for every comparator.
+     - The ct_resolve bench counts right decisions through ``python3 -m northresh_cells.decisions``, and tests/test_decisions.py gives 0 for a swapped sense and does not count an output 51 mV from its rail, on parsed levels and on the deck run with ideal comparators. The row asks for 2 at six corners on the extracted ct_comparator (doc/comparator.md). Open: the same row for both latches.
+
+The same reader found the native device far from sub-threshold and its models limited to L of 0.5 to 0.9 um, and a flat netlist of the op-amp's first stage with two DTMOS inverters resolved +-5 mV at all six corners. Neither is a fault of the plan.
+
 Faults
 ------
 
@@ -169,3 +211,11 @@ CI's ``signoff run -v signoff/opamp.toml`` on fresh clones of a33e783 and ce960c
      - substrate ring of M10's well removed
      - make check-dtmos
      - substrate ring open
+   * - load_ring_unwired
+     - via2 from the second NMOS load's ring pad to VSS taken out
+     - make check-dtmos
+     - a substrate tap on no port of the top cell
+   * - output_ring_unwired
+     - metal1 from M10's substrate ring to the block ring left out
+     - make check-dtmos
+     - substrate ring is not on VSS

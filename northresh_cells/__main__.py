@@ -4,6 +4,7 @@ from pathlib import Path
 
 from . import benches, catalogue
 from .primitives import build
+from .primitives.inverter import trip_benches
 from .primitives.mim import mim_bench
 from .primitives.mirror import mirror_bench, mirror_mc_bench, ratio_benches
 from .primitives.pair import pair_mc
@@ -51,6 +52,8 @@ def main(argv=None):
                 (folder / f"{bench}.sp").write_text(deck)
             (folder / "mim.sp").write_text(mim_bench(names))
             (folder / "pair_mc.sp").write_text(pair_mc(names))
+            for bench, deck in trip_benches(names).items():
+                (folder / f"{bench}.sp").write_text(deck)
         elif arguments.command == "symbols":
             from .xschem import write_symbols
             write_symbols(catalogue.cells(arguments.config), Path(arguments.folder))

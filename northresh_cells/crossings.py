@@ -1,9 +1,10 @@
-"""Figures of the op-amp's crossing runs, gathered from signoff's spec folders into one markdown table.
+"""Figures of a block's crossing runs, gathered from signoff's spec folders into one markdown table.
 
 Each crossing is a run folder that `signoff sim --out FOLDER/CROSSING` left. The values come from its
 spec/values.csv and every status from its spec/table.md, in signoff's own words, so nothing is judged here.
 Every value must come from the one netlist asked for: the schematic (`--schematic`), or the extracted
-layout, which signoff's values.csv calls "layout".
+layout, which signoff's values.csv calls "layout". The crossings, their benches and configuration can be
+taken from the block's views file, and --simulate runs them first.
 """
 
 import argparse
@@ -16,6 +17,31 @@ from . import runs
 
 class CrossingsError(Exception):
     """A run folder is missing or cannot be read."""
+
+
+def plan(block, root=runs.ROOT):
+    """(configuration, crossings, benches) from the block's views file."""
+    try:
+        views = runs.read_views(runs.views_path(block), root)
+    except runs.RunError as error:
+        raise CrossingsError(str(error)) from None
+    if views.crossings is None:
+        raise CrossingsError(f"the views file of {block} names no crossings")
+    return views.crossings.config, list(views.crossings.corners), list(views.crossings.benches)
+
+
+def simulate(folder, config, crossings, benches, netlist="schematic", root=runs.ROOT):
+    """A signoff sim run for each crossing into FOLDER/CROSSING, with its output kept in FOLDER/CROSSING.log."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    for crossing in crossings:
+        try:
+            # a crossing runs for minutes on the extracted netlist, so no time limit is set
+            output, _ = runs.simulate(config, benches, [crossing], folder / crossing, netlist, root, timeout=None)
+        except runs.RunError as error:
+            raise CrossingsError(f"at {crossing}: {error}") from None
+        (folder / f"{crossing}.log").write_text(output)
+        sys.stderr.write(output)
 
 
 def read_values(path, crossing, netlist="schematic"):
@@ -103,13 +129,26 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m northresh_cells.crossings",
                                      description="gather the crossing runs' figures and signoff's statuses into one table")
     parser.add_argument("folder", type=Path, help="the folder that holds one signoff run folder per crossing")
-    parser.add_argument("crossings", nargs="+")
-    parser.add_argument("--benches", nargs="+", required=True)
+    parser.add_argument("crossings", nargs="*", help="the crossings (default: those of --block)")
+    parser.add_argument("--benches", nargs="+", help="the benches run (default: those of --block)")
+    parser.add_argument("--block", help="the cell whose cells/CELL/views.toml names the crossings")
+    parser.add_argument("--simulate", action="store_true",
+                        help="run signoff sim at each crossing first, on the configuration that --block names")
     parser.add_argument("--netlist", default="schematic",
                         help="schematic, or layout for runs on the extracted netlist (default schematic)")
     args = parser.parse_args(argv)
     try:
-        text = table(args.folder, args.crossings, args.benches, args.netlist)
+        config, crossings, benches = plan(args.block) if args.block else (None, [], [])
+        crossings, benches = args.crossings or crossings, args.benches or benches
+        if not crossings or not benches:
+            raise CrossingsError("name the crossings and --benches, or a --block whose views file names them")
+        if args.simulate:
+            if config is None:
+                raise CrossingsError("--simulate takes its configuration from --block")
+            if args.netlist not in runs.NETLISTS:
+                raise CrossingsError(f"netlist {args.netlist!r} is neither of {', '.join(runs.NETLISTS)}")
+            simulate(args.folder, config, crossings, benches, args.netlist)
+        text = table(args.folder, crossings, benches, args.netlist)
     except CrossingsError as error:
         print(f"crossing table cannot be made: {error}", file=sys.stderr)
         return 2

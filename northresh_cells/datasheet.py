@@ -1,4 +1,4 @@
-"""The datasheet of ulv_opamp, written from one signoff run and the plots' own simulations."""
+"""The datasheet of a block, written from one signoff run and, where its views file asks, a simulation of its own."""
 
 import argparse
 import math
@@ -8,29 +8,12 @@ from pathlib import Path
 import numpy as np
 
 from . import runs
-from .opamp_crosscheck import CrosscheckError, read_samples
 
-CONFIG = Path("signoff/opamp.toml")
-VIEWS = Path("cells/ulv_opamp/views.toml")
+BLOCK = "ulv_opamp"
 PENDING = Path("signoff/pending")
-RUN = Path("build/signoff/opamp")
 DOC = Path("doc")
-WORK = Path("build/views/datasheet")
-NAME = "ulv_opamp_datasheet.md"
-LAYOUT = "ulv_opamp_layout.png"
-TYPICAL = "tt_cold"
-PREFIXES = ("opamp:", "unbuilt:opamp:")
 SAMPLES = " of "
 LARGEST_PNG = 100_000
-
-PINS = [
-    ("INP", "input", "non-inverting input, common mode at analog ground"),
-    ("INN", "input", "inverting input"),
-    ("OUT", "output", "drives 10 pF"),
-    ("IBIAS", "input", "20 nA sunk from the pin to VSS by the user"),
-    ("VDD", "supply", "+0.25 V"),
-    ("VSS", "supply", "-0.25 V, also the substrate"),
-]
 
 
 class DatasheetError(ValueError):
@@ -52,20 +35,20 @@ def number(value):
     return f"{value:.4g}" if 1e-3 <= abs(value) else f"{value:.3e}"
 
 
-def spec_rows(config, root=runs.ROOT):
+def spec_rows(config, cell, root=runs.ROOT):
+    """The rows of one cell in a configuration, and the configuration's corners."""
     loaded = runs.load_config(config, root)
     corners = [corner["name"] for corner in loaded.get("corner", [])]
     if not corners:
         raise DatasheetError(f"{config} lists no corner")
-    rows = loaded.get("spec", [])
+    rows = runs.block_rows(loaded, cell)
     if not rows:
-        raise DatasheetError(f"{config} lists no spec row")
+        raise DatasheetError(f"{config} lists no spec row of {cell}")
     return rows, corners
 
 
-def is_cell_figure(spec):
-    bench, _, _ = spec["figure"].partition(".")
-    return bench == runs.CELL
+def is_cell_figure(spec, cell):
+    return runs.figure_source(spec) == cell
 
 
 def expected_count(spec):
@@ -76,15 +59,21 @@ def expected_count(spec):
     return math.prod(len(value) for value in points) if points else 1
 
 
-def check_values(values, specs, corners):
-    """Every row of the configuration at every corner it names, in one unit; a row missing fails."""
+def check_values(values, specs, corners, cell):
+    """Every row at every corner it names, in one unit; a row missing fails."""
     for spec in specs:
         found = [value for value in values if value.row == spec["name"]]
-        if is_cell_figure(spec):
+        if is_cell_figure(spec, cell):
             if not found and values and values[0].netlist != "schematic":
                 raise DatasheetError(f"values.csv holds no {spec['name']} although a layout was measured")
             continue
-        for corner in spec.get("corners", corners):
+        wanted = spec.get("corners", corners)
+        if spec.get("samples") and "corners" not in spec:
+            # signoff samples such a row at one typical corner of its own choosing
+            wanted = sorted({value.corner for value in found})
+            if len(wanted) != 1:
+                raise DatasheetError(f"values.csv holds {spec['name']} at {len(wanted)} corners, not at one")
+        for corner in wanted:
             count = len([value for value in found if value.corner == corner])
             if count != expected_count(spec):
                 raise DatasheetError(f"values.csv holds {count} values of {spec['name']} at {corner}, "
@@ -143,12 +132,12 @@ def lines_of(spec, values):
     return lines
 
 
-def corner_table(specs, values, corners, report):
+def corner_table(specs, values, corners, report, cell):
     status = statuses(report, values[0].netlist)
     head = ["row", "point", "unit", "limit", *corners, "worst", "margin", "signoff"]
     rows = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for spec in specs:
-        if is_cell_figure(spec):
+        if is_cell_figure(spec, cell):
             continue
         for label, by_corner in lines_of(spec, values):
             worst, margin = worst_and_margin(spec, [value for numbers in by_corner.values() for value in numbers])
@@ -160,8 +149,8 @@ def corner_table(specs, values, corners, report):
     return "\n".join(rows)
 
 
-def extreme_corners(values, row="phase_margin"):
-    """(worst, best): the corners of the least and the greatest value of a row, the first on a tie."""
+def extreme_corners(values, row):
+    """(least, greatest): the corners of the least and the greatest value of a row, the first on a tie."""
     found = [(value.value, value.corner) for value in values if value.row == row and not value.point]
     if not found:
         raise DatasheetError(f"values.csv holds no {row}")
@@ -170,24 +159,43 @@ def extreme_corners(values, row="phase_margin"):
     return least[1], greatest[1]
 
 
-def offset_samples(run, values):
-    """{corner: [vos_mv]} from the run's mismatch samples, as many at each corner as values.csv counts."""
+def offset_row(specs, offset):
+    figure = f"{offset.bench}.{offset.figure}"
+    found = [spec["name"] for spec in specs if spec.get("figure") == figure and spec.get("samples")]
+    if len(found) != 1:
+        raise DatasheetError(f"{len(found)} rows hold mismatch samples of {figure}, not one")
+    return found[0]
+
+
+def offset_samples(run, values, row, offset):
+    """{corner: [value]} from the run's mismatch samples, as many at each corner as values.csv counts."""
     found = {}
     for value in values:
-        if value.row != "offset" or SAMPLES not in value.point:
+        if value.row != row or SAMPLES not in value.point:
             continue
         count = value.point.rsplit(SAMPLES, 1)[1].split()[0]
         if not count.isdigit():
             raise DatasheetError(f"cannot read the sample count of {value.where!r}")
         try:
-            samples = read_samples(Path(run) / "spec" / "offset", value.corner)
-        except CrosscheckError as error:
+            samples = runs.read_samples(Path(run) / "spec" / offset.bench, value.corner, offset.figure)
+        except runs.RunError as error:
             raise DatasheetError(str(error)) from None
         if len(samples) != int(count):
-            raise DatasheetError(f"{run} holds {len(samples)} offset samples at {value.corner}, not {count}")
+            raise DatasheetError(f"{run} holds {len(samples)} {offset.bench} samples at {value.corner}, not {count}")
         found[value.corner] = [samples[seed] for seed in sorted(samples)]
     if not found:
-        raise DatasheetError("values.csv holds no sampled offset row")
+        raise DatasheetError(f"values.csv holds no sampled {row} row")
+    return found
+
+
+def run_figures(values, row, corners):
+    """{corner: value} of a row at the corners given, one value at each and no point."""
+    found = {}
+    for corner in corners:
+        numbers = [value.value for value in values if value.row == row and value.corner == corner and not value.point]
+        if len(numbers) != 1:
+            raise DatasheetError(f"values.csv holds {len(numbers)} values of {row} at {corner}, not one")
+        found[corner] = numbers[0]
     return found
 
 
@@ -204,14 +212,14 @@ def read_columns(path, columns=4):
     return data
 
 
-def pending_rows(path):
+def pending_rows(path, prefixes):
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path} is missing")
     rows = []
     for line in path.read_text().splitlines():
         key, _, reason = line.strip().partition(" ")
-        if key.startswith(PREFIXES):
+        if key.startswith(tuple(prefixes)):
             rows.append((key, reason.strip()))
     return rows
 
@@ -227,12 +235,12 @@ def save(figure, path, lines):
         raise DatasheetError(f"{path} is {path.stat().st_size} bytes, over {LARGEST_PNG}")
 
 
-def plot_offset(samples, path, lines):
+def plot_offset(samples, path, lines, axis):
     import matplotlib.pyplot as plt
 
     everything = [value for corner in samples for value in samples[corner]]
     bins = np.linspace(min(everything), max(everything), 16)
-    columns = 3
+    columns = min(3, len(samples))
     count = math.ceil(len(samples) / columns)
     figure, grid = plt.subplots(count, columns, figsize=(6, 1.6 * count + 1.2), sharex=True, sharey=True,
                                 squeeze=False)
@@ -243,7 +251,7 @@ def plot_offset(samples, path, lines):
     for axes in list(grid.flat)[len(samples):]:
         axes.set_visible(False)
     for axes in grid[-1]:
-        axes.set_xlabel("V(OUT) - V(INP) (mV)", fontsize=8)
+        axes.set_xlabel(axis, fontsize=8)
     for axes in grid[:, 0]:
         axes.set_ylabel("samples", fontsize=8)
     figure.subplots_adjust(bottom=0.24, hspace=0.45)
@@ -267,14 +275,14 @@ def plot_bode(data, path, lines):
     save(figure, path, lines)
 
 
-def plot_step(data, path, lines):
+def plot_step(data, path, lines, step):
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for corner, columns in data.items():
-        axes.plot(columns[:, 2] * 1e6, columns[:, 3] * 1e3, label=f"OUT, {corner}")
+        axes.plot(columns[:, 2] * 1e6, columns[:, 3] * 1e3, label=f"{step.output}, {corner}")
     first = next(iter(data.values()))
-    axes.plot(first[:, 0] * 1e6, first[:, 1] * 1e3, color="0.5", linestyle="--", label="INP")
+    axes.plot(first[:, 0] * 1e6, first[:, 1] * 1e3, color="0.5", linestyle="--", label=step.input)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("voltage (mV)")
     axes.legend(fontsize=7)
@@ -282,93 +290,134 @@ def plot_step(data, path, lines):
     save(figure, path, lines)
 
 
-def write(run=RUN, config=CONFIG, doc=DOC, work=WORK, pending=PENDING, views=VIEWS, command=None,
-          root=runs.ROOT):
+def open_items(report, specs, loaded):
+    """Spec items that did not pass: the block's rows, and items that are no row of any cell."""
+    mine = {spec["name"] for spec in specs}
+    rows = {spec.get("name") for spec in loaded.get("spec", [])}
+    failed = []
+    for item in report["checks"]["spec"].get("items", []):
+        name = item.get("name", "").partition("/")[0]
+        if item.get("status") != "pass" and (name in mine or name not in rows):
+            failed.append(item)
+    return failed
+
+
+def write(run=None, views=runs.views_path(BLOCK), doc=DOC, work=None, pending=PENDING, command=None, root=runs.ROOT):
     root = Path(root)
-    run, doc, work = root / run, root / doc, root / work
+    block = runs.read_views(views, root)
+    cell = block.cell
+    run = root / (run or block.run)
+    doc = root / doc
+    work = root / (work or Path("build/views") / cell / "datasheet")
     report = runs.read_report(run / "report.json")
     values = runs.read_values(run / "spec" / "values.csv")
     netlist = runs.netlist_of(values)
-    specs, corners = spec_rows(config, root)
-    check_values(values, specs, corners)
-    samples = offset_samples(run, values)
-    rows = pending_rows(root / pending)
-    worst, best = extreme_corners(values)
+    specs, corners = spec_rows(block.config, cell, root)
+    check_values(values, specs, corners, cell)
+    offset = offset_row(specs, block.offset)
+    samples = offset_samples(run, values, offset, block.offset)
+    rows = pending_rows(root / pending, block.pending)
+    least, greatest = extreme_corners(values, block.corners.row)
+    chosen = list(dict.fromkeys([least, greatest, block.typical]))
     revision = runs.revision(root)
     command = command or f"python3 -m northresh_cells.datasheet {shown(run, root)}"
+    picked = {value.corner: value.value for value in values if value.row == block.corners.row and not value.point}
+    unit = next(spec.get("unit", "") for spec in specs if spec["name"] == block.corners.row)
 
-    # loop gain as the run's loop bench wrote it; the step is not a signoff bench, so it runs here
-    bode = {corner: read_columns(run / "spec" / "loop" / corner / "bode.txt") for corner in (worst, best)}
-    chosen = list(dict.fromkeys([worst, best, TYPICAL]))
-    output, sim = runs.simulate(views, ["step"], chosen, work, netlist, root)
-    sim_text = " ".join(["signoff", *sim[1:]]).replace(str(root) + "/", "")
-    step = {corner: read_columns(work / "spec" / "step" / corner / "step.txt") for corner in chosen}
-    overshoot = {corner: runs.bench_figures(output, "step", corner)["overshoot_pct"] for corner in chosen}
+    # curves that the run's benches wrote; a step bench of the views file's own is simulated here
+    bode = {}
+    if block.loop is not None:
+        bode = {corner: read_columns(run / "spec" / block.loop.bench / corner / block.loop.file)
+                for corner in (least, greatest)}
+    step, sim_text = block.step, None
+    if block.simulated(step.bench):
+        config = runs.write_config(block, work.with_name(f"{work.name}.toml"), root)
+        output, sim = runs.simulate(config, [step.bench], chosen, work, netlist, root)
+        sim_text = " ".join(["signoff", *sim[1:]]).replace(str(root) + "/", "")
+        waves = {corner: read_columns(work / "spec" / step.bench / corner / step.file) for corner in chosen}
+        figures = {}
+        for corner in chosen:
+            printed = runs.bench_figures(output, step.bench, corner)
+            if step.figure not in printed:
+                raise DatasheetError(f"{step.bench} printed no {step.figure} at {corner}")
+            figures[corner] = printed[step.figure]
+    else:
+        row = next(spec["name"] for spec in specs if spec.get("figure") == f"{step.bench}.{step.figure}")
+        figures = run_figures(values, row, chosen)
+        waves = {corner: read_columns(run / "spec" / step.bench / corner / step.file) for corner in chosen}
 
     doc.mkdir(parents=True, exist_ok=True)
     drawn = f"drawn by {command} at {revision}"
-    plot_offset(samples, doc / "ulv_opamp_offset.png", [f"offset samples of the signoff run in {shown(run, root)}",
-                                                          drawn])
-    plot_bode(bode, doc / "ulv_opamp_bode.png", [f"loop bench of the signoff run in {shown(run, root)}", drawn])
-    plot_step(step, doc / "ulv_opamp_step.png", [f"simulated by {sim_text}", drawn])
+    source = f"the signoff run in {shown(run, root)}"
+    plot_offset(samples, doc / f"{cell}_offset.png", [f"offset samples of {source}", drawn], block.offset.axis)
+    if bode:
+        plot_bode(bode, doc / f"{cell}_bode.png", [f"{block.loop.bench} bench of {source}", drawn])
+    made = f"simulated by {sim_text}" if sim_text else f"{step.bench} bench of {source}"
+    plot_step(waves, doc / f"{cell}_step.png", [made, drawn], step)
 
-    area = [value for value in values if value.row == "area"]
-    layout = doc / LAYOUT
-    phase = {value.corner: value.value for value in values if value.row == "phase_margin" and not value.point}
+    area = [value for spec in specs if is_cell_figure(spec, cell) and spec["figure"].endswith(".area_um2")
+            for value in values if value.row == spec["name"]]
+    layout = f"{cell}_layout.png"
+    written = f"The datasheet was written by `{command}` at {revision}"
+    written += f", and its step plot was simulated at the same tree by `{sim_text}`." if sim_text else "."
     text = [
-        "# ulv_opamp datasheet",
+        f"# {cell} datasheet",
         "",
-        "ulv_opamp is a two-stage DTMOS op-amp for a 0.5 V supply split as +0.25 V and -0.25 V, biased by 20 nA "
-        "sunk at IBIAS and compensated for a 10 pF load. The design is described in the document ulv_opamp.",
+        block.summary,
         "",
-        f"Every figure below comes from the signoff run in {shown(run, root)} on the {netlist} netlist, "
-        f"whose verdict was {report['verdict']}. The datasheet was written by `{command}` at {revision}, "
-        f"and its step plot was simulated at the same tree by `{sim_text}`.",
+        f"Every figure below comes from {source} on the {netlist} netlist, whose verdict was {report['verdict']}. "
+        + written,
         "",
         "## Pins",
         "",
         "| pin | direction | description |",
         "|---|---|---|",
-        *[f"| {pin} | {direction} | {description} |" for pin, direction, description in PINS],
+        *[f"| {pin.name} | {pin.direction} | {pin.description} |" for pin in block.pin],
         "",
         "## Figures by corner",
         "",
         "The margin is the distance of the worst value from its limit. The signoff column gives the verdict of the "
         "run for the row.",
         "",
-        corner_table(specs, values, corners, report),
+        corner_table(specs, values, corners, report, cell),
         "",
         "## Offset",
         "",
-        "The histogram holds every mismatch sample of the offset bench in the run, at each corner of the offset row.",
+        f"The histogram holds every mismatch sample of the {block.offset.bench} bench in the run, at each corner of "
+        f"the {offset} row.",
         "",
-        "![offset samples](ulv_opamp_offset.png)",
+        f"![offset samples]({cell}_offset.png)",
         "",
-        "## Loop gain",
-        "",
-        f"The loop gain of the unity-gain buffer is plotted at the corners of the least and the greatest phase "
-        f"margin, {worst} ({number(phase[worst])} deg in the run) and {best} ({number(phase[best])} deg), "
-        "from the curves that the run's loop bench wrote.",
-        "",
-        "![loop gain](ulv_opamp_bode.png)",
-        "",
-        "## Step response",
-        "",
-        "The buffer's input steps by 10 mV at 20 us.",
-        "",
-        "| corner | overshoot (%) |",
+    ]
+    if bode:
+        text += [
+            "## Loop gain",
+            "",
+            f"{block.loop.about} is plotted at the corners of the least and the greatest {block.corners.about}, "
+            f"{least} ({number(picked[least])} {unit} in the run) and {greatest} ({number(picked[greatest])} {unit}), "
+            f"from the curves that the run's {block.loop.bench} bench wrote.",
+            "",
+            f"![loop gain]({cell}_bode.png)",
+            "",
+        ]
+    text += ["## Step response", "", step.about, ""]
+    if not sim_text:
+        text += [f"The curves are those that the run's {step.bench} bench wrote, at the corners of the least and the "
+                 f"greatest {block.corners.about} and at {block.typical}.", ""]
+    text += [
+        f"| corner | {step.label} |",
         "|---|---|",
-        *[f"| {corner} | {number(value)} |" for corner, value in overshoot.items()],
+        *[f"| {corner} | {number(value)} |" for corner, value in figures.items()],
         "",
-        "![step response](ulv_opamp_step.png)",
+        f"![step response]({cell}_step.png)",
         "",
         "## Layout",
         "",
     ]
-    if layout.is_file():
-        text += [f"![layout]({LAYOUT})", ""]
+    if (doc / layout).is_file():
+        text += [f"![layout]({layout})", ""]
     else:
-        text += [f"There is no layout picture ({LAYOUT} does not exist).", ""]
+        text += [f"There is no layout picture ({layout} does not exist).", ""]
     if area:
         text += [f"The area of the layout is {number(area[0].value)} {area[0].unit}, measured by signoff on "
                  f"{area[0].where}.",
@@ -376,33 +425,34 @@ def write(run=RUN, config=CONFIG, doc=DOC, work=WORK, pending=PENDING, views=VIE
     else:
         text += ["The area was not measured, because the run holds no layout figure.", ""]
     text += ["## Open items", ""]
-    failed = [item for item in report["checks"]["spec"].get("items", []) if item.get("status") != "pass"]
+    failed = open_items(report, specs, runs.load_config(block.config, root))
     if failed:
         text += ["Rows that the run did not pass:", "", "| item | status | signoff's words |", "|---|---|---|",
                  *[f"| {item['name']} | {item['status']} | {item.get('text', '')} |" for item in failed], ""]
     else:
         text += ["The run passed every row of the specification.", ""]
     if rows:
-        text += [f"Pending rows of the op-amp in {shown(root / pending, root)}:", "", "| key | reason |", "|---|---|",
-                 *[f"| {key} | {reason} |" for key, reason in rows], ""]
+        text += [f"Pending rows of {block.noun} in {shown(root / pending, root)}:", "", "| key | reason |",
+                 "|---|---|", *[f"| {key} | {reason} |" for key, reason in rows], ""]
     else:
-        text += [f"{shown(root / pending, root)} holds no row of the op-amp.", ""]
-    path = doc / NAME
+        text += [f"{shown(root / pending, root)} holds no row of {block.noun}.", ""]
+    path = doc / f"{cell}_datasheet.md"
     path.write_text("\n".join(text))
     return path
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m northresh_cells.datasheet",
-                                     description="write the datasheet of ulv_opamp from one signoff run")
-    parser.add_argument("run", nargs="?", type=Path, default=RUN, help="signoff's run folder")
-    parser.add_argument("--config", type=Path, default=CONFIG)
+                                     description="write the datasheet of a block from one signoff run")
+    parser.add_argument("run", nargs="?", type=Path, help="signoff's run folder (default: that of the block's "
+                                                          "configuration)")
+    parser.add_argument("--block", default=BLOCK, help=f"the cell whose cells/CELL/views.toml is read (default {BLOCK})")
     parser.add_argument("--doc", type=Path, default=DOC)
-    parser.add_argument("--work", type=Path, default=WORK)
+    parser.add_argument("--work", type=Path)
     args = parser.parse_args(argv)
     command = " ".join(["python3 -m northresh_cells.datasheet", *(argv if argv is not None else sys.argv[1:])])
     try:
-        path = write(args.run, args.config, args.doc, args.work, command=command)
+        path = write(args.run, runs.views_path(args.block), args.doc, args.work, command=command)
     except (DatasheetError, runs.RunError) as error:
         print(f"datasheet cannot be written: {error}", file=sys.stderr)
         return 1

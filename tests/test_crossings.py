@@ -1,8 +1,10 @@
 import shutil
+from pathlib import Path
 
 import pytest
 
 from conftest import ROOT, replace_once
+from northresh_cells import crossings, runs as run_readers
 from northresh_cells.crossings import CrossingsError, main, table
 
 # signoff's own spec files from two crossing runs of the schematic, and from the same two on the extracted netlist
@@ -202,3 +204,84 @@ def test_least_or_greatest_out_of_step_fails(runs, least, greatest):
 def test_least_and_greatest_within_rounding_pass(runs):
     edit(runs, "ff_hot_low_supply", "table.md", "| 6.279 | 27.019 |", "| 6.2795 | 27.021 |")
     assert "27.02 at vcm=0.05 / 6.279 at vcm=-0.05, missed" in table(runs, CROSSINGS, BENCHES)
+
+
+# the block's views file
+
+def test_block_names_the_crossings_and_benches():
+    config, names, benches = crossings.plan("ulv_opamp")
+    assert config == "cells/ulv_opamp/crossings.toml"
+    assert names == ["ss_cold_low_supply", "ff_hot_low_supply", "ss_hot_mim_low", "ff_hot_mim_high"]
+    assert benches == BENCHES
+
+
+def test_comparator_names_its_crossings():
+    config, names, benches = crossings.plan("ct_comparator")
+    assert config == "cells/ct_comparator/crossings.toml"
+    assert names == ["ss_cold_low_supply", "ff_hot_low_supply"]
+    assert benches == ["ct_resolve", "ct_step", "ct_hyst"]
+
+
+def test_block_without_crossings_fails(tmp_path, monkeypatch):
+    text = (ROOT / "cells" / "ct_comparator" / "views.toml").read_text()
+    block = tmp_path / "cells" / "ct_comparator"
+    block.mkdir(parents=True)
+    (block / "views.toml").write_text(text[:text.index("[crossings]")])
+    monkeypatch.setattr(crossings.runs, "views_path", lambda name: tmp_path / "cells" / name / "views.toml")
+    with pytest.raises(CrossingsError, match="names no crossings"):
+        crossings.plan("ct_comparator")
+    with pytest.raises(CrossingsError, match="missing"):
+        crossings.plan("absent_block")
+
+
+def test_command_takes_the_lists_given_over_the_blocks(runs, capsys):
+    assert main([str(runs), *CROSSINGS, "--block", "ulv_opamp"]) == 0
+    assert capsys.readouterr().out.splitlines()[0] == "| Row | Unit | ff_hot_low_supply | ss_hot_mim_low |"
+
+
+def test_command_without_crossings_fails(runs, capsys):
+    assert main([str(runs), "--benches", *BENCHES]) == 2
+    assert main([str(runs), *CROSSINGS]) == 2
+    assert main([str(runs), *CROSSINGS, "--benches", *BENCHES, "--simulate"]) == 2
+    assert "--simulate takes its configuration from --block" in capsys.readouterr().err
+
+
+def fake_simulate(calls, status=None):
+    def simulate(config, benches, corners, out, netlist, root=None, jobs=2, timeout=900):
+        calls.append((config, list(benches), list(corners), Path(out).name, netlist, timeout))
+        if status is not None:
+            raise run_readers.RunError(f"signoff sim stopped with status {status}:\nERROR")
+        return f"ran {corners[0]}\n", ["signoff", "sim"]
+    return simulate
+
+
+def test_simulate_runs_each_crossing_in_its_folder(runs, monkeypatch, capsys):
+    calls = []
+    monkeypatch.setattr(run_readers, "simulate", fake_simulate(calls))
+    assert main([str(runs), *CROSSINGS, "--block", "ulv_opamp", "--simulate", "--netlist", "layout"]) == 2
+    assert calls == [("cells/ulv_opamp/crossings.toml", BENCHES, [name], name, "layout", None) for name in CROSSINGS]
+    assert (runs / "ss_hot_mim_low.log").read_text() == "ran ss_hot_mim_low\n"
+    assert "ran ff_hot_low_supply" in capsys.readouterr().err
+
+
+def test_simulate_then_table(runs, monkeypatch, capsys):
+    calls = []
+    monkeypatch.setattr(run_readers, "simulate", fake_simulate(calls))
+    assert main([str(runs), *CROSSINGS, "--block", "ulv_opamp", "--simulate"]) == 0
+    assert [call[4] for call in calls] == ["schematic", "schematic"]
+    assert "| ugf | kHz | 16.16, missed | 31.98, met |" in capsys.readouterr().out
+
+
+def test_simulate_that_stops_fails(runs, monkeypatch, capsys):
+    calls = []
+    monkeypatch.setattr(run_readers, "simulate", fake_simulate(calls, status=2))
+    assert main([str(runs), *CROSSINGS, "--block", "ulv_opamp", "--simulate"]) == 2
+    assert len(calls) == 1
+    assert "at ff_hot_low_supply: signoff sim stopped with status 2" in capsys.readouterr().err
+
+
+def test_simulate_with_an_unknown_netlist_runs_nothing(runs, monkeypatch):
+    calls = []
+    monkeypatch.setattr(run_readers, "simulate", fake_simulate(calls))
+    assert main([str(runs), "--block", "ulv_opamp", "--simulate", "--netlist", "extract"]) == 2
+    assert calls == []

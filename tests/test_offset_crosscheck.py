@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import os
 import shutil
@@ -7,7 +8,18 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT, tool
-from northresh_cells.opamp_crosscheck import CrosscheckError, compare, read_sample, read_samples, tolerance_mv
+from northresh_cells.runs import RunError, read_samples
+
+
+def load_crosscheck():
+    spec = importlib.util.spec_from_file_location("opamp_crosscheck", ROOT / "cells" / "ulv_opamp" / "opamp_crosscheck.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+crosscheck = load_crosscheck()
+CrosscheckError, compare, tolerance_mv = crosscheck.CrosscheckError, crosscheck.compare, crosscheck.tolerance_mv
 
 # the project's configuration by default; a trial configuration (the stand-in netlist) can be named instead
 CONFIG = Path(os.environ.get("NORTHRESH_OPAMP_CONFIG", "signoff/opamp.toml"))
@@ -31,7 +43,7 @@ def simulate(config, bench, out):
 def samples(folder, result):
     try:
         return read_samples(folder, CORNER)
-    except CrosscheckError as error:
+    except RunError as error:
         pytest.fail(f"{error}\nsignoff printed:\n{result.stdout}{result.stderr}")
 
 
@@ -136,7 +148,7 @@ def test_only_the_missed_seed_is_named():
     assert [miss.seed for miss in misses] == [2]
 
 
-# missing and unreadable samples
+# missing samples
 
 def test_missing_sweep_sample_misses():
     misses = compare({1: 1.0, 2: 2.0}, {1: 1.0})
@@ -158,56 +170,3 @@ def test_nothing_to_compare_cannot_run(offset, sweep):
 def test_non_finite_sweep_misses(value):
     assert len(compare({1: 1.0}, {1: value})) == 1
     assert len(compare({1: value}, {1: 1.0})) == 1
-
-
-def run_folder(parent, name, seed_line, log):
-    folder = parent / name
-    folder.mkdir()
-    (folder / "run.sp").write_text(f"* run at tt, 0.5 V, 0 C\n{seed_line}\n.temp 0\n")
-    if log is not None:
-        (folder / "run.log").write_text(log)
-    return folder
-
-
-GOOD_LOG = "No. of Data Rows : 1\nvos_mv = -0.655601\nNote: Simulation executed from .control section\n"
-
-
-def test_a_run_folder_is_read(tmp_path):
-    folder = run_folder(tmp_path, "tt_cold_sample_1", ".option seed=1 ", GOOD_LOG)
-    assert read_sample(folder) == (1, -0.655601)
-
-
-@pytest.mark.parametrize("log", [
-    None,
-    "",
-    "No. of Data Rows : 1\nNote: Simulation executed from .control section\n",
-    "vos_mv = \n",
-    "vos_mv = -0.6556.01\n",
-    "vos_mv = nan\n",
-    "vos_mv = -0.655601\nvos_mv = -0.655601\n",
-    "vos_mv = 1.2 mV\n",
-])
-def test_missing_or_garbled_sweep_output_cannot_run(tmp_path, log):
-    run_folder(tmp_path, "tt_cold_sample_1", ".option seed=1", log)
-    with pytest.raises(CrosscheckError):
-        read_samples(tmp_path, "tt_cold")
-
-
-@pytest.mark.parametrize("seed_line", ["", ".option seed=", ".option seed=1\n.option seed=2"])
-def test_unknown_seed_cannot_run(tmp_path, seed_line):
-    folder = run_folder(tmp_path, "tt_cold_sample_1", seed_line, GOOD_LOG)
-    with pytest.raises(CrosscheckError):
-        read_sample(folder)
-
-
-def test_a_seed_twice_cannot_run(tmp_path):
-    run_folder(tmp_path, "tt_cold_sample_1", ".option seed=1", GOOD_LOG)
-    run_folder(tmp_path, "tt_cold_sample_2", ".option seed=1", GOOD_LOG)
-    with pytest.raises(CrosscheckError):
-        read_samples(tmp_path, "tt_cold")
-
-
-def test_no_sample_at_the_corner_cannot_run(tmp_path):
-    run_folder(tmp_path, "ff_hot_sample_1", ".option seed=1", GOOD_LOG)
-    with pytest.raises(CrosscheckError):
-        read_samples(tmp_path, "tt_cold")

@@ -7,22 +7,23 @@ import shutil
 import pytest
 
 from conftest import ROOT, replace_once, tool
-from northresh_cells import model_check, runs
-from northresh_cells.model_check import FIGURES, CheckError, agrees, compare
+from northresh_cells import runs
 
 # signoff's values.csv of the run that the committed model was generated from
 FIXTURE = ROOT / "tests" / "fixtures" / "views" / "values.csv"
 MODEL = ROOT / "cells" / "ulv_opamp" / "ulv_opamp.va"
 
 
-def load_generator():
-    spec = importlib.util.spec_from_file_location("veriloga", ROOT / "cells" / "ulv_opamp" / "veriloga.py")
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "cells" / "ulv_opamp" / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
 
 
-veriloga = load_generator()
+veriloga = load("veriloga")
+model_check = load("model_check")
+FIGURES, CheckError, agrees, compare = model_check.FIGURES, model_check.CheckError, model_check.agrees, model_check.compare
 
 
 @pytest.fixture
@@ -162,7 +163,8 @@ def model_of(source, folder):
 
 def test_model_follows_the_netlist_that_signoff_measures():
     generated = model_check.model_netlist(MODEL)
-    measured = runs.configured_netlist(model_check.CONFIG)
+    views = runs.read_views(model_check.VIEWS)
+    measured = runs.configured_netlist(views.config, views.cell)
     assert (generated == "schematic") == (measured == "schematic")
 
 

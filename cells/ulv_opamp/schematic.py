@@ -91,14 +91,19 @@ def instances(sizing, names):
 
 
 def schematic(sizing, names):
-    records = ["T {typed out by cells/ulv_opamp/schematic.py from cells/ulv_opamp/sizing.toml} -400 -80 0 0 0.3 0.3 {}"]
+    return typed_out(instances(sizing, names), PORTS, "cells/ulv_opamp/schematic.py from cells/ulv_opamp/sizing.toml")
+
+
+def typed_out(rows, ports, source):
+    """An xschem schematic of the primitives in rows, (instance, cell, {port: net}), with the block's ports."""
+    records = [f"T {{typed out by {source}}} -400 -80 0 0 0.3 0.3 {{}}"]
 
     # ports, in the order of the subcircuit
-    for index, (port, kind) in enumerate(PORTS):
+    for index, (port, kind) in enumerate(ports):
         records.append(f"C {{{kind}.sym}} -400 {index * 40} 0 0 {{name=p{index + 1} lab={port}}}")
 
     # primitives in a column, a label on every pin
-    for row, (instance, name, nets) in enumerate(instances(sizing, names)):
+    for row, (instance, name, nets) in enumerate(rows):
         cell = build(name)
         y = row * 200
         records.append(f"C {{{name}.sym}} 0 {y} 0 0 {{name={instance}}}")

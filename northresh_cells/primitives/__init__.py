@@ -12,6 +12,7 @@ GENERATORS = {
     "diff_pair": ("pair", "diff_pair"),
     "current_mirror": ("mirror", "current_mirror"),
     "mim_array": ("mim", "mim_array"),
+    "inverter": ("inverter", "inverter"),
 }
 
 

@@ -1,3 +1,5 @@
+from dataclasses import dataclass
+
 from .. import sizes
 from ..kit import LIMITS, NFET, PFET, check_kit, snap
 from ..layout import Box, Layout
@@ -108,19 +110,24 @@ def via1(centre_x, centre_y):
     return Box(centre_x - half, centre_y - half, centre_x + half, centre_y + half)
 
 
-def _dtmos(flavour, w, l, fingers, kit):
-    check_kit(kit)
+@dataclass
+class Device:
+    """What paint_device drew: the port boxes on metal1, the substrate ring's outer box and the li sides of
+    the outer rings."""
+    ports: dict
+    substrate: Box
+    substrate_li: list
+    deep_li: list = None
+
+
+def paint_device(layout, flavour, finger, l, fingers, origin=0.0):
+    """One DTMOS device with both of its rings, its leftmost diffusion at x = origin."""
     facts = FLAVOURS[flavour]
-    fingers = int(fingers) if fingers == int(fingers) else fingers
-    finger = check_sizes(facts["model"], w, l, fingers)
-    generator = f"dtmos_{flavour}fet"
-    name = sizes.name(generator, w=w, l=l, f=fingers)
-    layout = Layout(name)
-    regions = diffusions(finger, l, fingers)
-    right = regions[-1][1]
+    regions = [(origin + x1, origin + x2, net) for x1, x2, net in diffusions(finger, l, fingers)]
+    left, right = regions[0][0], regions[-1][1]
 
     # fingers
-    layout.paint(facts["diffusion"], Box(0, 0, right, finger))
+    layout.paint(facts["diffusion"], Box(left, 0, right, finger))
     gates = []
     for index in range(fingers):
         x1 = regions[index][1]
@@ -130,17 +137,18 @@ def _dtmos(flavour, w, l, fingers, kit):
     gate_li = paint_gate_bar(layout, gates)
 
     # source and drain contacts, metal1 to the buses
-    source_bus = Box(0, finger + BUS_GAP, right, finger + BUS_GAP + BUS)
-    drain_bus = Box(0, gate_li.y1 - BUS_GAP - BUS, right, gate_li.y1 - BUS_GAP)
+    source_bus = Box(left, finger + BUS_GAP, right, finger + BUS_GAP + BUS)
+    drain_bus = Box(left, gate_li.y1 - BUS_GAP - BUS, right, gate_li.y1 - BUS_GAP)
     paint_contacts(layout, facts["contact"], regions, finger, source_bus, drain_bus)
 
     # inner ring on the body, strapped to the gate bar at both ends
-    inner = Box(-rules.DIFF_TO_TAP, drain_bus.y1 - 0.3, right + rules.DIFF_TO_TAP, source_bus.y2 + 0.3)
+    inner = Box(left - rules.DIFF_TO_TAP, drain_bus.y1 - 0.3, right + rules.DIFF_TO_TAP, source_bus.y2 + 0.3)
     inner_outer, inner_li = paint_ring(layout, facts["body"], inner)
     layout.paint("li", Box(inner_li[2].x1, gate_li.y1, inner_li[3].x2, gate_li.y2))
     gate_pad = mcon_pad(layout, inner_li[2], vertical=True)
 
     ports = {"D": drain_bus, "G": gate_pad, "S": source_bus}
+    deep_li = None
     if flavour == "p":
         well = inner_outer.grow(rules.NWELL_ENCLOSE_TAP)
         layout.paint("nwell", well)
@@ -165,12 +173,24 @@ def _dtmos(flavour, w, l, fingers, kit):
         guard = deep.grow(outward + rules.WELL_TO_SUBSTRATE_TAP)
 
     # substrate ring on VSS
-    _, substrate_li = paint_ring(layout, "p", guard)
+    substrate, substrate_li = paint_ring(layout, "p", guard)
     ports["VSS"] = mcon_pad(layout, substrate_li[2], vertical=True)
+    return Device(ports, substrate, substrate_li, deep_li)
+
+
+def _dtmos(flavour, w, l, fingers, kit):
+    check_kit(kit)
+    facts = FLAVOURS[flavour]
+    fingers = int(fingers) if fingers == int(fingers) else fingers
+    finger = check_sizes(facts["model"], w, l, fingers)
+    generator = f"dtmos_{flavour}fet"
+    name = sizes.name(generator, w=w, l=l, f=fingers)
+    layout = Layout(name)
+    device = paint_device(layout, flavour, finger, l, fingers)
 
     order = ["D", "G", "S", "VDD", "VSS"] if flavour == "n" else ["D", "G", "S", "VSS"]
     for port in order:
-        layout.port(port, "metal1", ports[port])
+        layout.port(port, "metal1", device.ports[port])
 
     lines = ["* written by northresh_cells.primitives.dtmos", f".subckt {name} {' '.join(order)}"]
     lines += fingers_of(facts["model"], finger, l, fingers, "XM", "D G S G")

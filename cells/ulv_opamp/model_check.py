@@ -7,10 +7,10 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import runs
-from .analysis import spice
+from northresh_cells import runs
+from northresh_cells.analysis import spice
 
-CONFIG = Path("cells/ulv_opamp/views.toml")
+VIEWS = Path("cells/ulv_opamp/views.toml")
 MODEL = Path("cells/ulv_opamp/ulv_opamp.va")
 CORNER = "tt_cold"
 FOLDER = Path("build/views/compare")
@@ -105,8 +105,9 @@ def model_deck(bench_text, osdi, vdd, temp):
     return "\n".join([lines[0], f".param vdd={vdd:g}", f".temp {temp:g}", ".include model.spice", *body]) + "\n"
 
 
-def model_figures(osdi, folder, corner=CORNER, config=CONFIG, root=runs.ROOT):
+def model_figures(osdi, folder, corner=CORNER, views=VIEWS, root=runs.ROOT):
     """{bench: {figure: value}} of the model in plain ngspice, each bench in its own folder."""
+    config = runs.write_config(runs.read_views(views, root), Path(folder) / "views.toml", root)
     settings = runs.corner(config, corner, root)
     decks = {entry["name"]: entry["deck"] for entry in runs.load_config(config, root).get("bench", [])}
     found = {}
@@ -124,10 +125,12 @@ def model_figures(osdi, folder, corner=CORNER, config=CONFIG, root=runs.ROOT):
     return found
 
 
-def transistor_figures(folder, corner=CORNER, config=CONFIG, root=runs.ROOT):
+def transistor_figures(folder, corner=CORNER, views=VIEWS, root=runs.ROOT):
     """{bench: {figure: value}} of the netlist that signoff measures now, with the command that ran."""
-    netlist = runs.configured_netlist(config, root=root)
-    output, command = runs.simulate(config, BENCHES, [corner], folder, netlist, root)
+    block = runs.read_views(views, root)
+    config = runs.write_config(block, Path(folder) / "views.toml", root)
+    netlist = runs.configured_netlist(block.config, block.cell, root)
+    output, command = runs.simulate(config, BENCHES, [corner], Path(folder) / "sim", netlist, root)
     return {bench: runs.bench_figures(output, bench, corner) for bench in BENCHES}, netlist, command
 
 
@@ -162,16 +165,16 @@ def model_netlist(source):
     return words[4]
 
 
-def check(source, folder=FOLDER, corner=CORNER, config=CONFIG, root=runs.ROOT):
+def check(source, folder=FOLDER, corner=CORNER, views=VIEWS, root=runs.ROOT):
     folder = Path(root) / folder
     osdi = compile_model(Path(root) / source, folder)
-    model = model_figures(osdi, folder / "model", corner, config, root)
-    transistor, netlist, command = transistor_figures(folder / "transistor", corner, config, root)
+    model = model_figures(osdi, folder / "model", corner, views, root)
+    transistor, netlist, command = transistor_figures(folder / "transistor", corner, views, root)
     return compare(transistor, model), netlist, command
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m northresh_cells.model_check",
+    parser = argparse.ArgumentParser(prog="python3 cells/ulv_opamp/model_check.py",
                                      description="compare the Verilog-A model of ulv_opamp with its transistor netlist")
     parser.add_argument("model", nargs="?", type=Path, default=MODEL)
     parser.add_argument("--out", type=Path, default=FOLDER)

@@ -7,19 +7,17 @@ A sample passes when the two differ by at most 0.5 mV or 5 percent of the buffer
 import argparse
 import dataclasses
 import math
-import re
 import sys
 from pathlib import Path
 
+from northresh_cells.runs import RunError, read_samples
+
 ABSOLUTE_MV = 0.5
 RELATIVE = 0.05
-FIGURE = "vos_mv"
-SEED = re.compile(r"(?m)^\.option seed=(\d+)\b")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class CrosscheckError(Exception):
-    """The samples cannot be read or compared."""
+    """The samples cannot be compared."""
 
 
 @dataclasses.dataclass(frozen=True)
@@ -56,38 +54,8 @@ def compare(offset, sweep):
     return misses
 
 
-def read_sample(folder):
-    """(seed, vos_mv) of one run folder that signoff left: the seed from run.sp, the figure from run.log."""
-    deck, log = folder / "run.sp", folder / "run.log"
-    if not deck.is_file() or not log.is_file():
-        raise CrosscheckError(f"{folder} has no run.sp or no run.log")
-    seeds = SEED.findall(deck.read_text(errors="replace"))
-    if len(seeds) != 1:
-        raise CrosscheckError(f"{deck} sets {len(seeds)} seeds, not one")
-    lines = [line for line in log.read_text(errors="replace").splitlines() if re.match(rf"\s*{FIGURE}\s*=", line)]
-    if len(lines) != 1:
-        raise CrosscheckError(f"{log} prints {FIGURE} {len(lines)} times, not once")
-    value = re.fullmatch(rf"\s*{FIGURE}\s*=\s*({NUMBER})\s*", lines[0])
-    if value is None:
-        raise CrosscheckError(f"{log} prints {lines[0].strip()!r}, which is not one number")
-    return int(seeds[0]), float(value[1])
-
-
-def read_samples(folder, corner):
-    """{seed: vos_mv} of every mismatch sample of a bench at a corner, from signoff's spec/BENCH folder."""
-    found = {}
-    for run in sorted(Path(folder).glob(f"{corner}_sample_*")):
-        seed, value = read_sample(run)
-        if seed in found:
-            raise CrosscheckError(f"seed {seed} appears twice in {folder}")
-        found[seed] = value
-    if not found:
-        raise CrosscheckError(f"{folder} holds no sample at {corner}")
-    return found
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m northresh_cells.opamp_crosscheck",
+    parser = argparse.ArgumentParser(prog="python3 cells/ulv_opamp/opamp_crosscheck.py",
                                      description="compare the offset bench's samples with the sweep's, seed by seed")
     parser.add_argument("offset", type=Path, help="signoff's spec/offset folder")
     parser.add_argument("sweep", type=Path, help="signoff's spec/offset_sweep folder")
@@ -96,7 +64,7 @@ def main(argv=None):
     try:
         offset, sweep = read_samples(args.offset, args.corner), read_samples(args.sweep, args.corner)
         misses = compare(offset, sweep)
-    except CrosscheckError as error:
+    except (CrosscheckError, RunError) as error:
         print(f"offset cross-check cannot run: {error}")
         return 2
     for seed in sorted(offset):

@@ -12,6 +12,7 @@ northresh_cells is a Python library of SKY130 layout primitives for circuits tha
 | diff_pair | two DTMOS pfet_01v8_lvt devices in an ABBA row, one n-well a group with both rings, end dummies | DA DB GA GB S VSS |
 | current_mirror | 1:r mirror with o outputs, interdigitated about the reference, end dummies, plain nfet or DTMOS pfet | REF OUT1 ... S VSS |
 | mim_array | cap_mim_m3_1 units with a ring of dummy units, top plates on metal4 | TOP BOT |
+| inverter | a DTMOS pfet_01v8_lvt and a DTMOS nfet_01v8_lvt, each with the rings of its DTMOS cell, gates and bodies on A, drains on Y | A Y VDD VSS |
 
 The layout check `python3 -m northresh_cells.checks.dtmos CELL.gds CELL.spice` fails any DTMOS device whose strapped inner tap ring or outer rings are missing, open or short of contacts on a side (doc/primitives.md). `make check-dtmos` runs it on every DTMOS catalogue cell.
 
@@ -21,11 +22,15 @@ The layout check `python3 -m northresh_cells.checks.dtmos CELL.gds CELL.spice` f
 
 ## ulv_opamp
 
-The op-amp is typed out from its sizing table as a schematic (cells/ulv_opamp/schematic.py) and laid out whole from the catalogue cells (cells/ulv_opamp/layout.py), both by `make opamp`. Its LEF (cells/ulv_opamp/ulv_opamp.lef), Verilog-A model (cells/ulv_opamp/ulv_opamp.va, `make veriloga`) and datasheet (doc/ulv_opamp_datasheet.md, `make datasheet`) are committed beside their generators. doc/opamp.md gives the design, the figures after extraction, the crossings and the nine faults of signoff/opamp.toml. `make crossings` and `make crossings-extracted` run the crossing corners outside CI, on the schematic and on the extracted layout.
+The op-amp is typed out from its sizing table as a schematic (cells/ulv_opamp/schematic.py) and laid out whole from the catalogue cells (cells/ulv_opamp/layout.py), both by `make opamp`. Its LEF (cells/ulv_opamp/ulv_opamp.lef), Verilog-A model (cells/ulv_opamp/ulv_opamp.va, `make veriloga`) and datasheet (doc/ulv_opamp_datasheet.md, `make datasheet`) are committed beside their generators. doc/opamp.md gives the design, the figures after extraction, the crossings and the nine faults of signoff/opamp.toml. `make crossings` and `make crossings-extracted` run the crossing corners outside CI, on the schematic and on the extracted layout. These two, `make veriloga` and `make datasheet` take the block as BLOCK (ulv_opamp by default, `make datasheet BLOCK=ct_comparator` for the comparator), and the datasheet and the crossing table read the block's pins, benches and crossings from cells/BLOCK/views.toml. The model check (cells/ulv_opamp/model_check.py) and the offset cross-check (cells/ulv_opamp/opamp_crosscheck.py) sit beside the op-amp's generators.
 
 ulv_opamp is signed off: `signoff run -v signoff/opamp.toml` ended with SIGNOFF PASS in CI's run of commit a33e783 on a fresh clone, with every row met on the extracted netlist at the six locked corners and all seven faults caught.
 
 The catalogue of built sizes is the cell list in signoff/primitives.toml. The subcircuits give as, ad, ps and pd from the drawn diffusion, split the way Magic's extraction splits shared regions, with perimeters that include the gate edge because the kit's models run with permod = 1. Symbols are generated into northresh_cells/xschem/ and committed.
+
+## ct_comparator
+
+The continuous-time comparator is the op-amp's first stage at the op-amp's sizes followed by two DTMOS inverters. `make comparator` types out its schematic (cells/ct_comparator/schematic.py), writes its netlist and lays it out from the catalogue cells (cells/ct_comparator/layout.py), whose first stage is placed and routed by the same code as the op-amp's (northresh_cells/floorplan.py). doc/comparator.md gives the design, the benches and the figures. Its configuration is signoff/comparator.toml, which will also hold the two latches.
 
 ## Tools
 
@@ -47,7 +52,7 @@ On a fresh machine, from the checkout:
 | path | contents |
 |---|---|
 | northresh_cells/ | the package: layout writer, generators, catalogue, testbench writer, symbols, layout check, hand analysis |
-| cells/ | per block: the op-amp's sizing table, the scripts that type out its schematic and layout, its LEF, Verilog-A model, crossing configuration and the inverter study |
+| cells/ | per block: the op-amp's sizing table, the scripts that type out its schematic and layout, its LEF, Verilog-A model and model check, offset cross-check, crossing configuration, views file and the inverter study |
 | benches/ | ngspice testbenches; the primitives' decks are typed out from the catalogue |
 | signoff/ | configurations, copies of the specification's limits, pending list |
 | tests/ | pytest; tests/cases holds inputs that the project writes (planted layout cases, sweep fixtures) |

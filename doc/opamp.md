@@ -249,7 +249,7 @@ The predicted figures come from `python3 -m northresh_cells.analysis size`, the 
 
 ## Crossings
 
-The loop, supply, swing and startup benches also run outside CI at four crossings. Two put a 0.45 V supply at the slow cold and the fast hot corner. The other two set the MIM's own spread against the transistors' at 70 C, because the kit moves cap_mim_m3_1 by about 13 percent each way between its low and high settings (design review T3). cells/ulv_opamp/crossings.toml includes signoff/opamp.toml and adds the four corners, so the locked rows and the project's own rows are judged at each crossing. `make crossings` runs `signoff sim --corner CROSSING --schematic` for each one and writes build/crossings/table.md with signoff's values and verdicts.
+The loop, supply, swing and startup benches also run outside CI at four crossings. Two put a 0.45 V supply at the slow cold and the fast hot corner. The other two set the MIM's own spread against the transistors' at 70 C, because the kit moves cap_mim_m3_1 by about 13 percent each way between its low and high settings (design review T3). cells/ulv_opamp/crossings.toml includes signoff/opamp.toml and adds the four corners, so the locked rows and the project's own rows are judged at each crossing. `make crossings` runs `signoff sim --corner CROSSING --schematic` for each crossing that cells/ulv_opamp/views.toml lists and writes build/crossings/ulv_opamp/table.md with signoff's values and verdicts.
 
 | crossing | process | temp (C) | VDD (V) | res and cap |
 |---|---|---|---|---|
@@ -299,7 +299,7 @@ The startup error at the ss crossings is the buffer's systematic offset, not a s
 
 ## Offset cross-check
 
-The offset and offset_sweep benches read the same offset in the two senses of design review R7. tests/test_offset_crosscheck.py runs both on the first three seeds at tt_cold with `signoff sim --samples 3 --schematic`, reads the seed of every run from its run.sp, and compares each signed sample within 0.5 mV or 5 percent, whichever is larger. A copy of the sweep deck patched to report V(INP) - V(INN) (tests/cases/opamp) must fail that comparison, and so must a missing or garbled sweep output.
+The offset and offset_sweep benches read the same offset in the two senses of design review R7. tests/test_offset_crosscheck.py runs both on the first three seeds at tt_cold with `signoff sim --samples 3 --schematic`, reads the seed of every run from its run.sp, and compares each signed sample within 0.5 mV or 5 percent, whichever is larger (cells/ulv_opamp/opamp_crosscheck.py). A copy of the sweep deck patched to report V(INP) - V(INN) (tests/cases/opamp) must fail that comparison, and so must a missing or garbled sweep output.
 
 ## Hand comparison
 

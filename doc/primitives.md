@@ -1,6 +1,6 @@
 # Primitives
 
-The generators draw single DTMOS devices, differential pairs, current mirrors, guard rings and MIM arrays, each as a Magic script, an xschem symbol and a SPICE subcircuit whose name carries its sizes.
+The generators draw single DTMOS devices, differential pairs, current mirrors, DTMOS inverters, guard rings and MIM arrays, each as a Magic script, an xschem symbol and a SPICE subcircuit whose name carries its sizes.
 
 ## DTMOS devices
 
@@ -60,6 +60,70 @@ A trailing key y folds a mirror into rows, so `current_mirror_n_w20_l1_f2_r60_o1
 
 Every catalogue mirror has a bench of its own, ratio_CELL, at its design current (20 nA into REF, 10 nA for the op-amp's first-stage mirrors), with every output held at the reference's drain voltage by an ideal follower, and a ratio row of the project's own at 1 percent. In CI's `signoff run -v signoff/primitives.toml` on a fresh clone of ce960c9 the worst is 0.48 percent (ratio_dp_w10_l4_f2_r1_o2 at ss_hot). The DTMOS mirrors read above the solver's resolution because the forward-biased source-body junctions of their fingers feed current into REF that the reference device does not conduct (0.011 percent of 20 nA, 2.2 pA, for ratio_dp_w10_l4_f2_r1_o2 at tt_cold in the same run).
 
+## Inverter
+
+`inverter` draws a DTMOS pfet_01v8_lvt and a DTMOS nfet_01v8_lvt of one finger each, side by side, each with both of the rings that dtmos_pfet and dtmos_nfet draw (the two generators share the code that paints a device and its rings). Both gates, and so both bodies and inner tap rings, are on A, and both drains are on Y. The pfet's source bus is taken on metal2 over the top of the cell to the deep n-well ring of the nfet, which is VDD, and the nfet's source on metal2 to the right side of its substrate ring. The two substrate rings are joined on metal1. The pfet's n-well must stay 4.5 um from the nfet's deep n-well (nwell.7), so the substrate rings stand 2.52 um apart rather than one tap spacing. The name carries the pfet's width, the nfet's width and their common length, so `inverter_wp1_wn1_l1` holds a 1/1 um pfet and a 1/1 um nfet. A length under 0.35 um (the pfet's least) and a width under 0.42 um are refused.
+
+| port | net |
+|---|---|
+| A | input: both gates, bodies and inner tap rings, metal1 |
+| Y | output: both drains, metal1 and metal2 |
+| VDD | pfet source and deep n-well ring, metal1 |
+| VSS | nfet source and both substrate rings, metal1 |
+
+| cell | devices | use in ct_comparator |
+|---|---|---|
+| inverter_wp0p42_wn0p42_l3 | 0.42/3 um pfet and nfet | first inverter, on o1 |
+| inverter_wp1_wn1_l1 | 1/1 um pfet and nfet | second inverter, drives OUT |
+
+### Sizing
+
+The sizes come from `python3 -m northresh_cells.primitives.inverter study` (about 40 s, three ngspice runs at a time), which sweeps A of each candidate at the six corners (tt, ss and ff at 0 and 70 C, 0.5 V, rails at +-0.25 V) and runs the chain of both inverters in a transient. Its devices are the generator's subcircuits, with junctions from the drawn diffusion. The decks hold no kit resistor or capacitor, so the corners' resistor and capacitor settings have nothing to act on. The figures below are from its run on the working tree that adds the inverter, on top of dc727d9.
+
+The first inverter conducts crowbar current while o1 sits near its trip point, so its devices are kept at the least width and made long. The DTMOS pair of the trial (4/2 um pfet, 2/2 um nfet) draws 106 nA at the trip point at ff and 70 C.
+
+| first inverter | crowbar current at ff, 70 C (nA) | gate area a device (um2) |
+|---|---|---|
+| 4/2 um and 2/2 um | 106 | 8 and 4 |
+| 0.42/2 um | 23.9 | 0.84 |
+| 0.42/3 um | 15.3 | 1.26 |
+| 0.42/4 um | 11.3 | 1.68 |
+
+L = 3 um meets the 20 nA aim with a quarter to spare, for three quarters of the gate of L = 4 um. The extraction adds 12.7 fF of well and wiring capacitance on A (6.26 fF to VDD, 4.75 fF to VSS and 1.71 fF to Y), from `signoff extract signoff/primitives.toml inverter_wp0p42_wn0p42_l3`. The wells cannot shrink further, because their rings are fixed by the DTMOS cells.
+
+The chain drives o1 with 10 nA into 25 fF, an assumed capacitance of the first stage's drains and wiring, plus the first inverter, and loads OUT with 100 fF. o1 reaches mid-rail 0.49 to 0.90 us after the step, while the edge of OUT from 50 mV inside one rail to 50 mV inside the other takes 0.06 to 0.14 us with the 1/1 um pair, at every corner and in both directions. The output edge is therefore set by the first stage. A 1/0.5 um or a 2/1 um pair gives the same edge within 0.05 us. The 1/1 um pair is taken because its fingers and length lie on the grid of the fits (see the hand comparison below), and it draws less than half the crowbar current of the 1/0.5 um pair (92.6 nA against 222 nA at ff and 70 C), which flows only while n1 passes the trip point. The chain runs on the schematic subcircuits, so the first inverter's 12.7 fF of wells is not in it. Added to the 25 fF at o1, it would slow o1 by about a third, which leaves the output edge well under o1's.
+
+### Trip point and crowbar current
+
+The bench trip_CELL of each catalogue inverter is typed out by `python3 -m northresh_cells benches`. It sweeps A from VSS to VDD in 0.25 mV steps and prints trip_mv, the input voltage from analog ground where V(Y) = V(A), and crowbar_na, the current from VDD at that point. Two stretch rows of the project's own print both figures at every corner. The figures below are from `signoff run -v signoff/primitives.toml` on the extracted cells (build/signoff/primitives/spec/values.csv), on the same tree.
+
+| cell | figure | tt, 0 C | tt, 70 C | ss, 0 C | ss, 70 C | ff, 0 C | ff, 70 C |
+|---|---|---|---|---|---|---|---|
+| inverter_wp0p42_wn0p42_l3 | trip_mv | 7.0 | 24.9 | -15.9 | 1.3 | 27.3 | 44.9 |
+| inverter_wp0p42_wn0p42_l3 | crowbar_na | 0.43 | 4.44 | 0.069 | 1.08 | 2.14 | 15.3 |
+| inverter_wp1_wn1_l1 | trip_mv | 32.7 | 50.5 | 13.0 | 31.1 | 50.9 | 68.1 |
+| inverter_wp1_wn1_l1 | crowbar_na | 3.22 | 33.0 | 0.70 | 10.6 | 12.9 | 92.6 |
+
+The trip point lies above mid-rail at most corners, because the DTMOS pfet_01v8_lvt conducts more than the nfet of the same size at these biases, and it moves by 55 to 61 mV over the corners. In the comparator this shift is divided by the first stage's gain.
+
+### Hand comparison
+
+The trip point is where the pfet's current at VSG = VSD = VDD - V(A) equals the nfet's at VGS = VDS = V(A) - VSS, each with its body on its gate, from the fits of equations (10) and (11). For the second inverter at ss and 0 C, `python3 -m northresh_cells.primitives.inverter hand` predicts 12.2 mV and 0.747 nA, against 12.97 mV and 0.699 nA from the bench on the extracted cell. tests/test_inverter.py holds the two within 4 mV and 25 percent. A factor of 2 in either device's current moves the prediction to 3.6 mV or 20.8 mV and swapped devices move it to -12.2 mV, all outside the 4 mV. ss and 0 C is chosen because the fits fall 2.8 to 5.0 mV under the bench at the other five corners, while a factor of 2 moves the trip point by only 8 to 9 mV. The first inverter's 0.42 um finger and 3 um length are off the grid of the fits, so it has no hand comparison of its own.
+
+### Plain nfet
+
+The study also draws both inverters with a plain nfet_01v8_lvt in the substrate, body on VSS (the `_plain` candidates).
+
+| figure | 0.42/3 um, DTMOS nfet | 0.42/3 um, plain nfet | 1/1 um, DTMOS nfet | 1/1 um, plain nfet |
+|---|---|---|---|---|
+| trip point over the six corners (mV) | -15.9 to 44.9 | 11.6 to 81.5 | 13.0 to 68.1 | 42.1 to 102.9 |
+| spread of the trip point (mV) | 60.8 | 69.9 | 55.1 | 60.8 |
+| gain at the trip point | -70 to -97 | -52 to -83 | -27 to -47 | -20 to -42 |
+| crowbar current at ff, 70 C (nA) | 15.3 | 7.5 | 92.6 | 45.4 |
+| current drawn from A at VDD, 70 C (nA) | 100 to 105 | 0.0005 | 194 to 197 | 0.0005 |
+
+On the three figures that the choice rests on, the DTMOS nfet keeps the trip point nearer mid-rail with less spread and gives 14 to 37 percent more gain, while the plain nfet halves the crowbar current. The DTMOS nfet is therefore kept. The study shows a cost of the DTMOS nfet beside them. With A at VDD its source and drain junctions to the p-well are forward biased by up to 0.5 V, and at 70 C they draw about 100 nA (0.42 um) and 195 nA (1 um) from A, against 0.76 nA and 1.35 nA at 0 C. In the chain at 70 C the first inverter's junctions hold o1 at 0.16 V, where they take the whole 10 nA of the stage, and the inverters draw 47 to 79 nA from VDD while o1 is low, because the first inverter's pfet feeds the second inverter's junctions on n1. With plain nfets o1 reaches 0.250 V and the inverters draw 7 to 9 nA in that state. Both inverters still switch fully at every corner, and the comparator's supply figures must be read with this current in them.
+
 ## MIM arrays
 
 `mim_array` places cap_mim_m3_1 units in rows and columns, 1.2 um apart, over one metal3 sheet that is the bottom plate BOT. The top plates of the active units are contacted by a 1.0 um strip down their middle and joined on metal4. Full contacts under a metal4 sheet would make Magic count the metal4 over every plate as overlap onto metal3 (182 fF against 53 fF on the 4 x 4 array). Units are 2 to 30 um on a side, the limits of the PDK's own Magic device generator.
@@ -92,6 +156,8 @@ The areas are signoff's CELL.area_um2 figures from `signoff run signoff/primitiv
 | current_mirror_dp_w10_l4_f2_r1_o2 | 1:1:1 DTMOS, 10/4 um | op-amp M12, M1, M13 | 475.1 |
 | mim_array_w10_l10_r4_c4 | 4 x 4 units of 10 x 10 um | 3.3 pF | 4651.2 |
 | mim_array_w9p2_l9p2_r2_c3 | 2 x 3 units of 9.2 x 9.2 um | op-amp Miller capacitor, 1.05 pF | 2257.8 |
+| inverter_wp0p42_wn0p42_l3 | 0.42/3 um pfet and nfet | ct_comparator first inverter | 219.7 |
+| inverter_wp1_wn1_l1 | 1/1 um pfet and nfet | ct_comparator second inverter | 190.2 |
 
 The deep n-well and its ring make up most of an nfet DTMOS cell's area, and the dummy ring most of a small MIM array's. A lone guard ring has no device, so signoff's LVS refuses it and a Magic extraction in tests/test_guard_ring.py stands in (see signoff/pending).
 

@@ -4,12 +4,13 @@ CI time is planned in ngspice runs, because every run pays for loading the PDK's
 
 | configuration | benches at six corners | mismatch samples | runs |
 |---|---|---|---|
-| primitives | dtmos_p, dtmos_n, mirror, mim: 4 x 6 = 24 | mirror_mc and pair_mc, 30 each at tt_cold: 60 | 84 |
+| primitives | dtmos_p, dtmos_n, mirror, mim, six mirror ratio benches and two inverter trip benches: 12 x 6 = 72 | mirror_mc and pair_mc, 30 each at tt_cold: 60 | 132 |
 | opamp | loop, supply, swing, cmrr, psrr: 5 x 6 = 30, and the own rows' 13 (loop at six corners with +50 mV and -50 mV common mode, startup at ff_hot) | offset, 30 at each of six corners, shared by offset and offset_neg: 180 | 223 |
-| comparator | ct_step, ct_hyst, latch_step, latch_kick, latch_nvt_step, latch_nvt_kick: 6 x 6 = 36 | ct_offset, latch_offset, latch_nvt_offset, 30 each at tt_cold: 90 | 126 |
+| comparator, ct_comparator only | ct_resolve, ct_step, ct_hyst, ct_supply: 4 x 6 = 24 | ct_offset, 30 at tt_cold: 30 | 54 |
+| comparator, the latches to come | latch_step, latch_kick, latch_nvt_step, latch_nvt_kick and a resolve bench of each latch: 6 x 6 = 36 | latch_offset, latch_nvt_offset, 30 each at tt_cold: 60 | 96 |
 | multiplier | mult: 1 x 6 = 6 | none | 6 |
 | memristor | loop_2k, loop_8k, loops, supply: 4 x 6 = 24 | pinch rows on loop_2k and loop_8k, 30 each at tt_cold: 60 | 84 |
-| all | | | 523 |
+| all | | | 595 |
 
 The offset cross-check, tests/test_offset_crosscheck.py, runs the offset bench, the offset_sweep bench and a copy of the sweep with a planted sign swap on the first three seeds at tt_cold, which adds 9 runs outside signoff. tests/test_opamp_hand.py adds 3 more and tests/test_opamp_headroom.py 2, and `make crossings` (outside CI) runs the loop, supply, swing and startup benches at four crossing corners. Faults add the runs of the rows that they name.
 
@@ -26,7 +27,7 @@ The time was measured on the DTMOS benches, whose deck is one operating point, s
 
 signoff's decks include the model files of one corner directly and load ten to twenty times faster than a deck that reads the combined library with `.lib`.
 
-At 0.4 s a run, the 523 runs take about 3.5 minutes one after another before the longer transient and AC analyses are counted. The configurations run at once under `make -j` (one signoff run each, on a machine with 8 cores here), so the op-amp's runs set the wall time.
+At 0.4 s a run, the 595 runs take about 4 minutes one after another before the longer transient and AC analyses are counted. The configurations run at once under `make -j` (one signoff run each, on a machine with 8 cores here), so the op-amp's runs set the wall time.
 
 One run of each op-amp bench at tt_cold, timed with `ngspice -b run.sp` in signoff's run folder three times on the schematic netlist, takes 0.50 to 0.77 s for loop, supply, offset, cmrr and psrr, 1.5 to 1.6 s for swing and startup and 3.1 to 3.3 s for offset_sweep. The op-amp's 223 runs on the present sizing took 30 s under `signoff run -j 4 -v signoff/opamp.toml`.
 
@@ -49,3 +50,7 @@ One run of each op-amp bench on the extracted netlist, timed with `ngspice -b ru
 The offset bench is the cost: its 180 samples take about 1,260 s of one core, against about 360 s for the 18 loop runs of the locked and common-mode rows. The other 25 runs together take about 310 s.
 
 In that CI run (`.ci/run` on a fresh clone of a33e783 with an empty HOME, 19.5 minutes from start to end, with the 300-sample study running beside it), the op-amp's sign-off as `make signoff` runs it took 570 s for the spec check and 136 s for the seven faults, and about 40 s for drc, lvs, pex, lef and rebuilt. pytest took 492 s before it. In CI's run of ce960c9 on a fresh clone, with nothing beside it, the spec check took 372 s, the faults 151 s, pytest 511 s and the whole of `.ci/run` 18.5 minutes. CI stays well within its 60 minutes.
+
+## The comparator
+
+`signoff run -j 4 -v signoff/comparator.toml` on the extracted ct_comparator (4,006 resistors and 392 fF of wiring), in the working tree that became the landing of the comparator, took 376 s for the spec check's 54 runs with 4 jobs, about 24 minutes of one core, while other simulations ran beside it. ct_offset was the largest share: one sample took 22 s with its first sweep (0.5 mV and then 5 uV steps), and 10 s after the sweep was cut to 1 mV and then 20 uV steps, which moved that sample's offset by 3.4 uV. The 4 ms ramp of ct_hyst and the 220 us step of ct_step are the other long runs. The comparator runs beside the op-amp under `make -j`, so CI's wall time is still set by the op-amp.

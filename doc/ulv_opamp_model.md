@@ -35,7 +35,7 @@ nopamp inp inn out ibias vdd vss ulv_opamp_model
 
 ## Comparison with the transistor netlist
 
-`python3 -m northresh_cells.model_check` compiles the model, runs the loop, supply, swing and step benches with it in plain ngspice at tt_cold, and runs the same benches on the netlist that signoff measures with `signoff sim cells/ulv_opamp/views.toml loop step supply swing --corner tt_cold -j 2`, adding `--schematic` only while signoff/opamp.toml names no layout. cells/ulv_opamp/views.toml includes signoff/opamp.toml and adds the step bench (benches/opamp/step.sp, a 10 mV step on the buffer) and the bode bench that writes the loop gain for the datasheet. The DC gain must agree within 1 dB and every other figure within 10 percent.
+`python3 cells/ulv_opamp/model_check.py` compiles the model, runs the loop, supply, swing and step benches with it in plain ngspice at tt_cold, and runs the same benches on the netlist that signoff measures with `signoff sim` at tt_cold, adding `--schematic` only while signoff/opamp.toml names no layout. The configuration of that run is written into the check's output folder from cells/ulv_opamp/views.toml: it includes signoff/opamp.toml and adds the step bench (benches/opamp/step.sp, a 10 mV step on the buffer), which no row of the specification uses. The DC gain must agree within 1 dB and every other figure within 10 percent.
 
 | figure | unit | layout netlist | model | allowed |
 |---|---|---|---|---|
