@@ -50,6 +50,7 @@ build/analysis/fixtures/.done: $(ANALYSIS) $(SOURCES)
 	@mkdir -p $(@D)
 	$(PYTHON) -m northresh_cells.analysis sweep --folder $(@D)
 	$(PYTHON) -m northresh_cells.analysis capacitance --folder $(@D)
+	$(PYTHON) -m northresh_cells.analysis native --folder $(@D)
 	touch $@
 
 build/analysis/sizing.toml: $(ANALYSIS) $(FIXTURES)

@@ -230,9 +230,9 @@ def trip_misses(bench, hand):
     """What lies outside the tolerances, bench and hand each a (trip in mV, current in nA)."""
     misses = []
     if abs(bench[0] - hand[0]) > TRIP_TOLERANCE:
-        misses.append(f"trip point {bench[0]:.2f} mV on the bench, {hand[0]:.2f} mV by hand")
+        misses.append(f"trip point {bench[0]:.2f} mV on the bench, {hand[0]:.2f} mV predicted")
     if abs(bench[1] / hand[1] - 1) > CURRENT_TOLERANCE:
-        misses.append(f"current {bench[1]:.3g} nA on the bench, {hand[1]:.3g} nA by hand")
+        misses.append(f"current {bench[1]:.3g} nA on the bench, {hand[1]:.3g} nA predicted")
     return misses
 
 

@@ -13,6 +13,9 @@ GENERATORS = {
     "current_mirror": ("mirror", "current_mirror"),
     "mim_array": ("mim", "mim_array"),
     "inverter": ("inverter", "inverter"),
+    "plain_nfet": ("plain", "plain_nfet"),
+    "plain_pfet": ("plain", "plain_pfet"),
+    "plain_pair": ("plain_pair", "plain_pair"),
 }
 
 

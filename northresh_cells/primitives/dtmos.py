@@ -120,9 +120,20 @@ class Device:
     deep_li: list = None
 
 
-def paint_device(layout, flavour, finger, l, fingers, origin=0.0):
-    """One DTMOS device with both of its rings, its leftmost diffusion at x = origin."""
-    facts = FLAVOURS[flavour]
+@dataclass
+class Row:
+    """What paint_row drew: the source and drain regions, the gate bar's li (not yet painted), the two buses
+    and the box that a ring around the row encloses."""
+    regions: list
+    gate_li: Box
+    source_bus: Box
+    drain_bus: Box
+    inner: Box
+
+
+def paint_row(layout, facts, finger, l, fingers, origin=0.0):
+    """The fingers of one device on one diffusion strip, its leftmost diffusion at x = origin, with the gate
+    bar below, sources on a metal1 bus above and drains on a metal1 bus below the gate bar."""
     regions = [(origin + x1, origin + x2, net) for x1, x2, net in diffusions(finger, l, fingers)]
     left, right = regions[0][0], regions[-1][1]
 
@@ -141,9 +152,18 @@ def paint_device(layout, flavour, finger, l, fingers, origin=0.0):
     drain_bus = Box(left, gate_li.y1 - BUS_GAP - BUS, right, gate_li.y1 - BUS_GAP)
     paint_contacts(layout, facts["contact"], regions, finger, source_bus, drain_bus)
 
-    # inner ring on the body, strapped to the gate bar at both ends
     inner = Box(left - rules.DIFF_TO_TAP, drain_bus.y1 - 0.3, right + rules.DIFF_TO_TAP, source_bus.y2 + 0.3)
-    inner_outer, inner_li = paint_ring(layout, facts["body"], inner)
+    return Row(regions, gate_li, source_bus, drain_bus, inner)
+
+
+def paint_device(layout, flavour, finger, l, fingers, origin=0.0):
+    """One DTMOS device with both of its rings, its leftmost diffusion at x = origin."""
+    facts = FLAVOURS[flavour]
+    row = paint_row(layout, facts, finger, l, fingers, origin)
+    gate_li, source_bus, drain_bus = row.gate_li, row.source_bus, row.drain_bus
+
+    # inner ring on the body, strapped to the gate bar at both ends
+    inner_outer, inner_li = paint_ring(layout, facts["body"], row.inner)
     layout.paint("li", Box(inner_li[2].x1, gate_li.y1, inner_li[3].x2, gate_li.y2))
     gate_pad = mcon_pad(layout, inner_li[2], vertical=True)
 

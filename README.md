@@ -13,6 +13,9 @@ northresh_cells is a Python library of SKY130 layout primitives for circuits tha
 | current_mirror | 1:r mirror with o outputs, interdigitated about the reference, end dummies, plain nfet or DTMOS pfet | REF OUT1 ... S VSS |
 | mim_array | cap_mim_m3_1 units with a ring of dummy units, top plates on metal4 | TOP BOT |
 | inverter | a DTMOS pfet_01v8_lvt and a DTMOS nfet_01v8_lvt, each with the rings of its DTMOS cell, gates and bodies on A, drains on Y | A Y VDD VSS |
+| plain_nfet | nfet_01v8_lvt fingers in the substrate inside a substrate tap ring, body on VSS | D G S VSS |
+| plain_pfet | pfet_01v8_lvt fingers in an own n-well inside an n-tap ring on VDD, a substrate tap ring | D G S VDD VSS |
+| plain_pair | two nfet_01v8_lvt (lvt) or nfet_03v3_nvt (nvt) devices in the substrate in an ABBA row, end dummies on S, one substrate tap ring | DA DB GA GB S VSS |
 
 The layout check `python3 -m northresh_cells.checks.dtmos CELL.gds CELL.spice` fails any DTMOS device whose strapped inner tap ring or outer rings are missing, open or short of contacts on a side (doc/primitives.md). `make check-dtmos` runs it on every DTMOS catalogue cell.
 

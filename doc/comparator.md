@@ -57,7 +57,7 @@ Each edge is estimated as three delays in series, each from its own short run at
 2. Slew of o1. o1 is held by a source at 21 levels from its starting level to the trip point, and an operating point gives the first stage's current into o1 at each. The slew time is the integral of C/I over that path.
 3. Delay of the inverters. The two inverters alone, with 100 fF on OUT, are driven by a ramp from o1's starting level to its final level at the slew that the first stage gives at the trip point (I/C there). The delay runs from o1 passing the trip point to OUT at analog ground.
 
-The capacitance of o1 is measured rather than summed from the netlist. An AC run at 1 kHz at each held level reads it as the imaginary part of the holding source's current over 2πf. That figure holds the drain junctions and overlaps of XLOADB and XFOLD at their bias, the gate of XINV1 and its gate-drain capacitance multiplied by its own gain, which a sum over the netlist's devices would have to model by hand. The starting levels are operating points of the whole comparator at -10 mV and +10 mV. The trip point is the level of o1 that puts OUT at analog ground in a DC sweep of the two inverters alone, which is where the bench reads the delay.
+The capacitance of o1 is measured rather than summed from the netlist. An AC run at 1 kHz at each held level reads it as the imaginary part of the holding source's current over 2πf. That figure holds the drain junctions and overlaps of XLOADB and XFOLD at their bias, the gate of XINV1 and its gate-drain capacitance multiplied by its own gain, which a sum over the netlist's devices would have to model one term at a time. The starting levels are operating points of the whole comparator at -10 mV and +10 mV. The trip point is the level of o1 that puts OUT at analog ground in a DC sweep of the two inverters alone, which is where the bench reads the delay.
 
 | edge | o1 start (V) | trip point (V) | current at start, at trip (nA) | capacitance at start, at trip (fF) | lag (us) | slew (us) | inverters (us) | estimate (us) | ct_step (us) |
 |---|---|---|---|---|---|---|---|---|---|

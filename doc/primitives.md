@@ -1,6 +1,6 @@
 # Primitives
 
-The generators draw single DTMOS devices, differential pairs, current mirrors, DTMOS inverters, guard rings and MIM arrays, each as a Magic script, an xschem symbol and a SPICE subcircuit whose name carries its sizes.
+The generators draw single DTMOS and plain devices, DTMOS and substrate differential pairs, current mirrors, DTMOS inverters, guard rings and MIM arrays, each as a Magic script, an xschem symbol and a SPICE subcircuit whose name carries its sizes.
 
 ## DTMOS devices
 
@@ -124,6 +124,51 @@ The study also draws both inverters with a plain nfet_01v8_lvt in the substrate,
 
 On the three figures that the choice rests on, the DTMOS nfet keeps the trip point nearer mid-rail with less spread and gives 14 to 37 percent more gain, while the plain nfet halves the crowbar current. The DTMOS nfet is therefore kept. The study shows a cost of the DTMOS nfet beside them. With A at VDD its source and drain junctions to the p-well are forward biased by up to 0.5 V, and at 70 C they draw about 100 nA (0.42 um) and 195 nA (1 um) from A, against 0.76 nA and 1.35 nA at 0 C. In the chain at 70 C the first inverter's junctions hold o1 at 0.16 V, where they take the whole 10 nA of the stage, and the inverters draw 47 to 79 nA from VDD while o1 is low, because the first inverter's pfet feeds the second inverter's junctions on n1. With plain nfets o1 reaches 0.250 V and the inverters draw 7 to 9 nA in that state. Both inverters still switch fully at every corner, and the comparator's supply figures must be read with this current in them.
 
+## Plain devices
+
+`plain_nfet` and `plain_pfet` draw one device whose body is not on its gate. The fingers, the gate bar and the source and drain buses are painted by the same code as the DTMOS devices, and G is a metal1 pad on the gate bar's li at its left end, under the first source region, where no drain strip crosses the bar. The nfet_01v8_lvt fingers of `plain_nfet` sit in the substrate inside a substrate ring on VSS, which is also their body. The pfet_01v8_lvt fingers of `plain_pfet` sit in an n-well of their own inside an n-tap ring on VDD, which is their body, and a substrate ring on VSS stands 0.5 um outside the well. `plain_nfet_w1_l0p5_f2` is a 1 um wide nfet of 0.5 um length in two fingers. The size limits are those of the DTMOS devices (finger width at least 0.42 um, L at least 0.15 um for the nfet and 0.35 um for the pfet).
+
+| port | plain_nfet | plain_pfet |
+|---|---|---|
+| D | drains, metal1 bus below the gate bar | the same |
+| G | gate bar, metal1 pad at its left end | the same |
+| S | sources, metal1 bus above the fingers | the same |
+| VDD | | n-tap ring and body, metal1 |
+| VSS | substrate ring and body, metal1 | substrate ring, metal1 |
+
+## Substrate pair
+
+`plain_pair` draws the input pair of the clocked latches, two nfets with their bodies on the substrate, in one ABBA row inside one substrate ring on VSS. Flavour `lvt` draws nfet_01v8_lvt fingers and flavour `nvt` the native nfet_03v3_nvt, so the two latches can differ in this cell alone. `plain_pair_nvt_w4_l0p5_f4` holds two devices of 4 um and 0.5 um length, four fingers each. Half of A stands at each end of the row and B in the middle, with a dummy at each end whose gate, source and drain are on S. The finger count must be even. Where a half of A has an odd finger count the diffusion is broken by 0.3 um, and the break is repeated at the mirrored place, so both centroids stay on the middle of the row.
+
+B's gates end on a poly bar just under the row. A's gates reach past it to a second bar under the whole row, which joins both halves on poly and li. Each drain's metal1 strip runs down across both bars to a metal2 bus, one for DA and one for DB, and the sources go up to a metal1 bus. The dummy gates are tied to the source bus through a poly contact above the row, as in the nfet mirror.
+
+| port | net |
+|---|---|
+| DA, DB | drains of A and B, metal2 |
+| GA | gates of A, metal1 pad on the lower bar at the left end |
+| GB | gates of B, metal1 pad on the upper bar at a source region of B |
+| S | common source and the dummies, metal1 |
+| VSS | substrate ring and both bodies, metal1 |
+
+The `nvt` flavour is painted in Magic's thick-oxide layers (mvndiff, mvndc, nnfet, and an mvpsd ring). The GDS that Magic writes then carries the thick-oxide marker around the row and around the ring, the native-implant marker over each gate and the matching implants, and the marker's edge crosses no device. The marker leaves a gap between the row and the top of the ring, which must be at least 0.7 um (hvi.2a), so the ring stands 0.4 um above the source bus in both flavours. The kit models nfet_03v3_nvt from L = 0.5 to 0.9 um only, so other lengths are refused, as is a finger narrower than 0.42 um.
+
+Magic books the whole diffusion of a net on a dummy whose source and drain share it, as in the mirrors, so tests/test_latch_devices.py compares the junctions of the active devices with the extraction and the total over all devices with the drawn diffusion. It also checks the centroids with `northresh_cells.checks.centroid` and fails a copy of the generator with one finger of A moved by 50 nm.
+
+### Native device
+
+`python3 -m northresh_cells.analysis native` sweeps a 4/0.5 um nfet_03v3_nvt, drawn in two 2 um fingers with junctions from the drawn diffusion as the lvt fit grid is, with source and body on VSS and VDS = 0.25 V, from VGS = -0.25 V to 0.5 V in 10 mV steps, at the six corners. It writes tests/cases/analysis/native_CORNER.csv (about 15 s, three ngspice runs at a time). `make analysis` writes them again into build/analysis/fixtures, where the rebuilt check of signoff/opamp.toml compares them with the committed copies. The decks hold no kit resistor or capacitor, so the corners' resistor and capacitor settings have nothing to act on. The figures below are from that command on the working tree that adds the plain cells, on top of c174d6e. The last column is the nfet_01v8_lvt of the same size and drawing from sweep_CORNER.csv.
+
+| corner | VGS = -0.25 V (uA) | 0 V (uA) | 0.25 V (uA) | 0.5 V (uA) | nfet_01v8_lvt at 0.25 V (nA) |
+|---|---|---|---|---|---|
+| tt, 0 C | 0.163 | 25.2 | 148.5 | 253.4 | 0.747 |
+| tt, 70 C | 1.52 | 43.5 | 141.5 | 213.8 | 10.1 |
+| ss, 0 C | 0.0456 | 13.1 | 117.5 | 219.3 | 0.324 |
+| ss, 70 C | 0.592 | 26.9 | 115.7 | 186.9 | 5.28 |
+| ff, 0 C | 0.541 | 44.3 | 183.5 | 291.1 | 1.70 |
+| ff, 70 C | 3.64 | 66.0 | 170.7 | 243.7 | 19.3 |
+
+The native device conducts 13 to 66 uA at VGS = 0 and still 0.05 to 3.6 uA with its gate at VSS, so within the rails its gate cannot turn it off and its current must be set by the tail. At VGS = 0.25 V, tt and 0 C, it passes 148.45 uA against 0.74704 nA for the nfet_01v8_lvt, a ratio of 1.99e5, which tests/test_latch_devices.py holds within 10 percent. As a second simulation, device A of `plain_pair_nvt_w4_l0p5_f4`, simulated from its subcircuit at the same bias, passes 144.4 uA (four 1 um fingers, 2.7 percent under the fixture's two 2 um fingers), held within 10 percent of the fixture.
+
 ## MIM arrays
 
 `mim_array` places cap_mim_m3_1 units in rows and columns, 1.2 um apart, over one metal3 sheet that is the bottom plate BOT. The top plates of the active units are contacted by a 1.0 um strip down their middle and joined on metal4. Full contacts under a metal4 sheet would make Magic count the metal4 over every plate as overlap onto metal3 (182 fF against 53 fF on the 4 x 4 array). Units are 2 to 30 um on a side, the limits of the PDK's own Magic device generator.
@@ -158,6 +203,10 @@ The areas are signoff's CELL.area_um2 figures from `signoff run signoff/primitiv
 | mim_array_w9p2_l9p2_r2_c3 | 2 x 3 units of 9.2 x 9.2 um | op-amp Miller capacitor, 1.05 pF | 2257.8 |
 | inverter_wp0p42_wn0p42_l3 | 0.42/3 um pfet and nfet | ct_comparator first inverter | 219.7 |
 | inverter_wp1_wn1_l1 | 1/1 um pfet and nfet | ct_comparator second inverter | 190.2 |
+| plain_nfet_w1_l0p5_f2 | 1/0.5 um, 2 fingers | | 18.5 |
+| plain_pfet_w1_l0p5_f2 | 1/0.5 um, 2 fingers | | 38.9 |
+| plain_pair_lvt_w4_l0p5_f4 | 2 x 4/0.5 um nfet_01v8_lvt, 4 fingers each | | 77.0 |
+| plain_pair_nvt_w4_l0p5_f4 | 2 x 4/0.5 um nfet_03v3_nvt, 4 fingers each | | 81.6 |
 
 The deep n-well and its ring make up most of an nfet DTMOS cell's area, and the dummy ring most of a small MIM array's. A lone guard ring has no device, so signoff's LVS refuses it and a Magic extraction in tests/test_guard_ring.py stands in (see signoff/pending).
 
