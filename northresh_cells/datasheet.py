@@ -422,6 +422,9 @@ def write(run=None, views=runs.views_path(BLOCK), doc=DOC, work=None, pending=PE
         text += [f"The area of the layout is {number(area[0].value)} {area[0].unit}, measured by signoff on "
                  f"{area[0].where}.",
                  ""]
+    elif isinstance(report.get("figures", {}).get(f"{cell}.area_um2"), (int, float)):
+        text += [f"The area of the layout is {number(report['figures'][f'{cell}.area_um2'])} um2, the bounding box "
+                 "that signoff's layout checks measured.", ""]
     else:
         text += ["The area was not measured, because the run holds no layout figure.", ""]
     text += ["## Open items", ""]

@@ -325,6 +325,14 @@ def test_comparator_datasheet_from_the_run_alone(comparator, tmp_path):
     assert "latch_comparator" not in text and "opamp:lef" not in text
 
 
+def test_comparator_area_from_the_run_figures(comparator, tmp_path):
+    run, _ = comparator
+    replace_once(run / "report.json", '"spec.ct_delay"', '"ct_comparator.area_um2": 7635.24, "spec.ct_delay"')
+    text = write_comparator(comparator, tmp_path).read_text()
+    assert "The area of the layout is 7635 um2, the bounding box that signoff's layout checks measured." in text
+    assert "The area was not measured" not in text
+
+
 def test_comparator_miss_is_listed(comparator, tmp_path):
     run, _ = comparator
     replace_once(run / "spec" / "values.csv", "ct_resolve,ss_hot,2,", "ct_resolve,ss_hot,1,")
