@@ -33,7 +33,7 @@ The catalogue of built sizes is the cell list in signoff/primitives.toml. The su
 
 ## ct_comparator
 
-The continuous-time comparator is the op-amp's first stage at the op-amp's sizes followed by two DTMOS inverters. `make comparator` types out its schematic (cells/ct_comparator/schematic.py), writes its netlist and lays it out from the catalogue cells (cells/ct_comparator/layout.py), whose first stage is placed and routed by the same code as the op-amp's (northresh_cells/floorplan.py). doc/comparator.md gives the design, the benches and the figures. Its configuration is signoff/comparator.toml, which will also hold the two latches.
+The continuous-time comparator is the op-amp's first stage at the op-amp's sizes followed by two DTMOS inverters. `make comparator` types out its schematic (cells/ct_comparator/schematic.py), writes its netlist and lays it out from the catalogue cells (cells/ct_comparator/layout.py), whose first stage is placed and routed by the same code as the op-amp's (northresh_cells/floorplan.py). doc/comparator.md gives the design, the benches and the figures. Its configuration is signoff/comparator.toml, which will also hold the two latches. ct_comparator is signed off: `signoff run -v signoff/comparator.toml` ended with SIGNOFF PASS in CI's run of commit 5a6c348 on a fresh clone, with ct_resolve met at the six locked corners on the extracted netlist. Its datasheet is doc/ct_comparator_datasheet.md.
 
 ## Tools
 

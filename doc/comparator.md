@@ -45,6 +45,37 @@ Every bench is a plain ngspice deck in benches/comparator that instantiates ct_c
 
 The project's row ct_resolve asks for 2 decisions at every corner. A decision counts when OUT is within 50 mV of the rail that the sign of the input names, so a comparator that decides the wrong way reads 0, which a figure of the distance to the nearer rail would pass (design review U5). The stretch rows ct_delay, ct_offset and ct_hysteresis of the specification and the project's ct_supply are printed and gate nothing. A comparator without positive feedback has no designed hysteresis, so the hysteresis figure is the bench's resolution: at 8 uV/us a trip that lags the input by 10 us reads 0.08 mV.
 
+## Figures after extraction
+
+The figures are from CI's `signoff run -v signoff/comparator.toml` on a fresh clone of c174d6e (`.ci/run` with an empty HOME), and the run on a fresh clone of 5a6c348 gave the same figures. Both ended in SIGNOFF PASS for ct_comparator: drc, lvs (92 devices and 6 ports), pex, rebuilt and spec passed, and the row ct_resolve read 2 at all six corners on the extracted netlist (Magic's R and C, 4,006 resistors and 392 fF of wiring). The block measures 7,635 um2. doc/ct_comparator_datasheet.md is written by `make datasheet BLOCK=ct_comparator RUN=build/signoff/comparator` from the run of 5a6c348.
+
+| corner | decisions | OUT at +5 mV (V) | OUT at -5 mV (V) | rise (us) | fall (us) | rising trip (mV) | falling trip (mV) | hysteresis (mV) | IDD at the threshold (nA) | IDD decided low (nA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_cold | 2 | 0.24999 | -0.24998 | 16.26 | 13.67 | 1.73 | 0.79 | 0.94 | 60.8 | 56.2 |
+| tt_hot | 2 | 0.24960 | -0.24868 | 11.05 | 7.91 | -0.02 | -0.40 | 0.38 | 105.0 | 105.0 |
+| ss_cold | 2 | 0.24999 | -0.24997 | 23.69 | 19.00 | 2.84 | 1.15 | 1.69 | 52.5 | 50.7 |
+| ss_hot | 2 | 0.24956 | -0.24856 | 12.87 | 10.52 | 0.65 | 0.12 | 0.52 | 86.3 | 86.3 |
+| ff_cold | 2 | 0.25000 | -0.24998 | 12.91 | 10.89 | 0.76 | 0.12 | 0.64 | 63.0 | 58.9 |
+| ff_hot | 2 | 0.24966 | -0.24850 | 9.07 | 6.57 | -1.19 | -1.48 | 0.29 | 167.8 | 121.4 |
+
+Every decision leaves OUT within 1.6 mV of its rail, against the row's 50 mV. The rising edge is the slower at every corner, so ct_delay reads rise_us, 9.1 to 23.7 us. The threshold moves with process and temperature by the first inverter's trip point over the first stage's gain (1.7 mV at tt_cold, -1.2 to -1.5 mV at ff_hot). The hysteresis figure is the bench's resolution, as expected of a comparator without positive feedback: near the threshold the first stage drives o1 with a fraction of a nanoampere, so the trip lags the ramp by up to about 200 us at ss_cold. At the hot corners the supply current rises where OUT or n1 sits at a rail, because the DTMOS inputs of the second inverter draw junction current.
+
+The 30 mismatch samples of ct_offset at tt_cold have a mean of 1.74 mV and a sigma of 2.05 mV, so mean plus 3 sigma reads 7.88 mV and mean minus 3 sigma -4.41 mV. On the schematic the same seeds give a sigma of 2.64 mV (section Second calculations). The extracted netlist numbers its devices otherwise, so its draws are others. The two sigmas differ by 22 percent, where two independent 30-sample estimates of one sigma differ by about 18 percent (one standard deviation), so the difference is not taken as a change of the circuit.
+
+Extraction slows both edges by about 60 percent against the schematic (16.26 us against 10.23 us for the rise at tt_cold). The extracted netlist holds 44 fF of wiring and well capacitance on o1, 26 fF of it to VSS, most of it the DTMOS wells of the first inverter, which are on its gate net and not in the device models, and 88 fF on the fold node d2.
+
+## Crossings
+
+The resolve, step and hysteresis benches also ran once outside CI on the extracted netlist at the two crossings of the specification's ranges that cells/ct_comparator/crossings.toml adds: ss at 0 C and ff at 70 C, both with 0.45 V. The block holds no passive device, so the MIM crossings of the op-amp do not apply. The table is from `make crossings-extracted BLOCK=ct_comparator` in the CI clone of c174d6e (one minute), which runs `signoff sim` at each crossing and writes build/crossings_ext/ct_comparator/table.md.
+
+| row | unit | ss_cold_low_supply | ff_hot_low_supply |
+|---|---|---|---|
+| ct_resolve | | 2, met | 2, met |
+| ct_delay | us | 31.95 (rise; fall 21.08) | 9.78 (rise; fall 7.61) |
+| ct_hysteresis | mV | 2.42 (trips at 4.18 and 1.76) | 0.33 (trips at -0.90 and -1.23) |
+
+Both crossings decide right, with OUT within 1.2 mV of its rail. At ss_cold with 0.45 V the first stage is slowest, so the rising trip on the ramp lags to 4.18 mV. The static threshold lies between the two trips, about 2 to 3 mV, and leaves the +5 mV case of ct_resolve about 2 mV of room there.
+
 ## Second calculations
 
 signoff simulates the delay and the offset of ct_comparator in one form only, so each is compared at tt_cold with a calculation of its own. `python3 cells/ct_comparator/crosscheck.py delay` and `python3 cells/ct_comparator/crosscheck.py offset` run their own decks on the schematic netlist that signoff/comparator.toml names, then signoff's bench on the same netlist, and exit with 1 on a miss. tests/test_comparator_crosscheck.py runs both, and the environment variable NORTHRESH_COMPARATOR_CONFIG can name a trial configuration in place of the project's. The figures below are from these two commands on the working tree of commit dc727d9 with the comparator's files not yet committed, on build/comparator/ct_comparator.spice as `make comparator` wrote it.
