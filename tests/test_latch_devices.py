@@ -385,7 +385,7 @@ def test_missing_fixture_fails(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, words", [
-    (native.HEADER, "# written by hand", "expected the header"),
+    (native.HEADER, "# written by another script", "expected the header"),
     ("model,w,l,fingers,vgs,vds,id", "model,w,l,vgs,vds,id", "expected the columns"),
     (",0.25,0.25,0.00014845", ",0.25,0.25,0.000148x45", "cannot read"),
     (",0.25,0.25,0.00014845", ",0.25,0.25,nan", "cannot read"),
