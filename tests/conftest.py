@@ -38,3 +38,28 @@ def magic(script, folder):
     result = subprocess.run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(path)],
                             cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     return result
+
+
+def draw_cells(folder, names):
+    """Magic's .mag and .gds of each cell and its subcircuit, written from the generator into folder."""
+    from northresh_cells.primitives import build
+    for name in names:
+        cell = build(name)
+        (folder / f"{name}.spice").write_text(cell.spice)
+        result = magic(cell.tcl(), folder)
+        assert f"Generating output for cell {name}" in result.stdout + result.stderr, result.stdout + result.stderr
+    return folder
+
+
+def extract_cells(folder, names):
+    """signoff's extracted netlists of cells drawn by draw_cells, in build/extracted."""
+    cells = ", ".join(f'"{name}"' for name in names)
+    config = folder / "extract.toml"
+    config.write_text(f'include = "signoff/primitives.limits.toml"\n\n[library]\ncells = [{cells}]\n'
+                      f'layout = "{folder}/{{cell}}.mag"\nschematic = "{folder}/{{cell}}.spice"\n')
+    extracted = ROOT / "build" / "extracted"
+    for name in names:
+        (extracted / f"{name}.spice").unlink(missing_ok=True)
+    subprocess.run([tool("signoff"), "extract", str(config), *names], cwd=ROOT, check=True, capture_output=True,
+                   text=True)
+    return extracted

@@ -7,7 +7,7 @@ from collections import defaultdict
 
 import pytest
 
-from conftest import CATALOGUE, ROOT, magic, replace_once, tool
+from conftest import CATALOGUE, ROOT, draw_cells, extract_cells, replace_once
 from northresh_cells import catalogue, sizes
 from northresh_cells.analysis import fits, native, spice
 from northresh_cells.checks.centroid import misses
@@ -217,28 +217,12 @@ def test_junctions_add_up_to_the_drawn_diffusion(name):
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    """Magic's .mag and .gds of every cell, written from the generator into a folder of their own."""
-    folder = tmp_path_factory.mktemp("latch_devices")
-    for name in DRAWN:
-        cell = build(name)
-        (folder / f"{name}.spice").write_text(cell.spice)
-        result = magic(cell.tcl(), folder)
-        assert f"Generating output for cell {name}" in result.stdout + result.stderr, result.stdout + result.stderr
-    return folder
+    return draw_cells(tmp_path_factory.mktemp("latch_devices"), DRAWN)
 
 
 @pytest.fixture(scope="module")
 def extracted(drawn):
-    cells = ", ".join(f'"{name}"' for name in DRAWN)
-    config = drawn / "latch_devices.toml"
-    config.write_text(f'include = "signoff/primitives.limits.toml"\n\n[library]\ncells = [{cells}]\n'
-                      f'layout = "{drawn}/{{cell}}.mag"\nschematic = "{drawn}/{{cell}}.spice"\n')
-    folder = ROOT / "build" / "extracted"
-    for name in DRAWN:
-        (folder / f"{name}.spice").unlink(missing_ok=True)
-    subprocess.run([tool("signoff"), "extract", str(config), *DRAWN], cwd=ROOT, check=True, capture_output=True,
-                   text=True)
-    return folder
+    return extract_cells(drawn, DRAWN)
 
 
 @pytest.mark.parametrize("name", DRAWN)

@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from conftest import CATALOGUE, ROOT, magic, tool
+from conftest import CATALOGUE, ROOT, draw_cells, extract_cells, tool
 from northresh_cells import catalogue, sizes
 from northresh_cells.analysis import spice
 from northresh_cells.checks.centroid import misses
@@ -159,28 +159,12 @@ def test_moved_finger_is_a_miss(planted_pair, name):
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    """Magic's .mag and .gds of every pair, written from the generator into a folder of their own."""
-    folder = tmp_path_factory.mktemp("pairs")
-    for name in PAIRS:
-        cell = build(name)
-        (folder / f"{name}.spice").write_text(cell.spice)
-        result = magic(cell.tcl(), folder)
-        assert f"Generating output for cell {name}" in result.stdout + result.stderr, result.stdout + result.stderr
-    return folder
+    return draw_cells(tmp_path_factory.mktemp("pairs"), PAIRS)
 
 
 @pytest.fixture(scope="module")
 def extracted(drawn):
-    cells = ", ".join(f'"{name}"' for name in PAIRS)
-    config = drawn / "pairs.toml"
-    config.write_text(f'include = "signoff/primitives.limits.toml"\n\n[library]\ncells = [{cells}]\n'
-                      f'layout = "{drawn}/{{cell}}.mag"\nschematic = "{drawn}/{{cell}}.spice"\n')
-    folder = ROOT / "build" / "extracted"
-    for name in PAIRS:
-        (folder / f"{name}.spice").unlink(missing_ok=True)
-    subprocess.run([tool("signoff"), "extract", str(config), *PAIRS], cwd=ROOT, check=True, capture_output=True,
-                   text=True)
-    return folder
+    return extract_cells(drawn, PAIRS)
 
 
 def _junction_params():
