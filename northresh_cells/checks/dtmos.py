@@ -366,27 +366,12 @@ class Layout:
         l2n.connect(layers["licon"], source_drain)
         for lower, upper in zip(STACK, STACK[1:]):
             l2n.connect(layers[lower], layers[upper])
-        texts = []
-        for key, pair in LABELS.items():
-            text = l2n.make_text_layer(layout.layer(*pair), key + "_label")
-            l2n.connect(layers[key], text)
-            texts.append((key, text))
         l2n.extract_netlist()
         self.l2n, self.layers, self.tap_layer, self.source_drain_layer = l2n, layers, tap, source_drain
-
-        self.labels = {}
-        for key, text in texts:
-            for item in text.each():
-                net = l2n.probe_net(layers[key], item.bbox().center())
-                if net is not None:
-                    self.labels.setdefault(net.cluster_id, set()).add(item.string)
 
     def net(self, layer, point):
         net = self.l2n.probe_net(layer, point)
         return None if net is None else net.cluster_id
-
-    def net_names(self, net):
-        return self.labels.get(net, set())
 
     def top_names(self, net):
         """Names that labels of the top cell itself put on a net; a placed cell's own port labels do not count,
