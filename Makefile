@@ -116,8 +116,33 @@ build/comparator/ct_comparator.sch: $(COMPARATOR_SOURCES)
 build/comparator/ct_comparator.spice: cells/ct_comparator/ct_comparator.sch symbols primitives
 	$(call xschem_netlist,ct_comparator,$(BLOCK_PORTS))
 
-# every catalogue cell, DTMOS cells in full and the others for their tap rings alone; each verdict is
-# printed before the status is judged
+# the double-tail latches, one script each for the schematic and the layout with the input pair's flavour the
+# one argument: lvt writes latch_comparator and nvt latch_comparator_nvt
+LATCHES := latch_comparator latch_comparator_nvt
+LATCH_PORTS := INP INN CLK OUTP OUTN VDD VSS
+flavour = $(if $(filter %_nvt,$(1)),nvt,lvt)
+
+comparator: $(foreach cell,$(LATCHES),build/comparator/$(cell).sch build/comparator/$(cell).spice \
+	build/comparator/$(cell).mag)
+
+$(LATCHES:%=build/comparator/%.tcl): build/comparator/%.tcl: cells/latch_comparator/layout.py \
+		cells/latch_comparator/schematic.py $(CATALOGUE) $(SOURCES)
+	@mkdir -p $(@D)
+	$(PYTHON) cells/latch_comparator/layout.py $(call flavour,$*) $@ $(PRIMITIVES)
+
+$(LATCHES:%=build/comparator/%.mag): build/comparator/%.mag: build/comparator/%.tcl primitives
+	$(call magic_block,$*)
+
+$(LATCHES:%=build/comparator/%.sch): build/comparator/%.sch: cells/latch_comparator/schematic.py $(CATALOGUE) \
+		$(SOURCES)
+	@mkdir -p $(@D)
+	$(PYTHON) cells/latch_comparator/schematic.py $(call flavour,$*) $@
+
+$(LATCHES:%=build/comparator/%.spice): build/comparator/%.spice: cells/latch_comparator/%.sch symbols primitives
+	$(call xschem_netlist,$*,$(LATCH_PORTS))
+
+# every catalogue cell, DTMOS cells in full and the others for their tap rings alone, and the blocks, the
+# latches for their rings alone; each verdict is printed before the status is judged
 check-dtmos: primitives opamp comparator
 	@test -n "$(DTMOS_CELLS)" || { echo "the catalogue lists no DTMOS cell, or it could not be read"; exit 1; }
 	@status=0; for cell in $(CELLS); do \
@@ -129,6 +154,10 @@ check-dtmos: primitives opamp comparator
 		|| status=1; \
 	$(PYTHON) -m northresh_cells.checks.dtmos build/comparator/ct_comparator.gds build/comparator/ct_comparator.spice \
 		--cell ct_comparator || status=1; \
+	for cell in $(LATCHES); do \
+		$(PYTHON) -m northresh_cells.checks.dtmos build/comparator/$$cell.gds build/comparator/$$cell.spice --cell $$cell \
+			--rings || status=1; \
+	done; \
 	exit $$status
 
 # every configuration runs at once; each verdict is kept, then all are judged together
@@ -149,6 +178,10 @@ build/verdicts/%.txt: all FORCE
 BLOCK ?= ulv_opamp
 BLOCK_BUILD_ulv_opamp := opamp
 BLOCK_BUILD_ct_comparator := comparator
+BLOCK_BUILD_latch_comparator := comparator
+BLOCK_BUILD_latch_comparator_nvt := comparator
+# a block's views file is cells/BLOCK/views.toml, or cells/FOLDER/BLOCK.views.toml where a folder holds several
+VIEWS := $(firstword $(wildcard cells/$(BLOCK)/views.toml cells/*/$(BLOCK).views.toml) cells/$(BLOCK)/views.toml)
 
 .PHONY: crossings crossings-extracted
 
@@ -160,12 +193,12 @@ crossings-extracted: build/crossings_ext/$(BLOCK)/table.md
 
 # one signoff sim run per crossing, then the table. signoff sim exits 1 for a missed row as well as a failed
 # run, so only a higher status stops the runs; the table then fails on any row that has no value
-build/crossings/$(BLOCK)/table.md: cells/$(BLOCK)/views.toml $(BLOCK_BUILD_$(BLOCK)) FORCE
+build/crossings/$(BLOCK)/table.md: $(VIEWS) $(BLOCK_BUILD_$(BLOCK)) FORCE
 	@mkdir -p $(@D)
 	$(PYTHON) -m northresh_cells.crossings $(@D) --block $(BLOCK) --simulate --netlist schematic > $@
 
 # without --schematic signoff sim takes the extracted netlist of the layout
-build/crossings_ext/$(BLOCK)/table.md: cells/$(BLOCK)/views.toml $(BLOCK_BUILD_$(BLOCK)) FORCE
+build/crossings_ext/$(BLOCK)/table.md: $(VIEWS) $(BLOCK_BUILD_$(BLOCK)) FORCE
 	@mkdir -p $(@D)
 	$(PYTHON) -m northresh_cells.crossings $(@D) --block $(BLOCK) --simulate --netlist layout > $@
 

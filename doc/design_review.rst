@@ -160,12 +160,12 @@ Before the comparators and the multiplier were begun, one reader went through th
      - A row of the project's own listed in signoff/pending fails the lock, and without the pending row a row whose bench is missing fails spec, so rows written for all three comparators at once fail CI until all three are built.
      - high
      - Each comparator's own rows come in the landing that builds it whole. comparator:spec:run leaves the pending list with the first of them, and the ``unbuilt:`` rows of the latches stay until their benches print.
-     - signoff/comparator.toml holds the row ct_resolve for ct_comparator alone, and comparator:spec:run has left signoff/pending (doc/comparator.md). The latches' rows come with the latches.
+     - signoff/comparator.toml holds the rows ct_resolve, latch_resolve and latch_nvt_resolve, each added in the landing that built its comparator whole, and no comparator row stands in signoff/pending (doc/comparator.md).
    * - U5
      - A first-cut double-tail latch put both outputs within 23 mV of opposite rails at every corner for +-5 mV, yet decided +5 mV one way at five corners and the other way at ss and 0 C. With an nvt pair the decision split three and three.
      - high
      - The resolve figure counts right decisions (the output named for the sign at its rail, the other at the other rail) for each sign, 2 at every corner, for every comparator.
-     - The ct_resolve bench counts right decisions through ``python3 -m northresh_cells.decisions``, and tests/test_decisions.py gives 0 for a swapped sense and does not count an output 51 mV from its rail, on parsed levels and on the deck run with ideal comparators. The row asks for 2 at six corners on the extracted ct_comparator (doc/comparator.md). Open: the same row for both latches.
+     - The ct_resolve bench counts right decisions through ``python3 -m northresh_cells.decisions``, and tests/test_decisions.py gives 0 for a swapped sense and does not count an output 51 mV from its rail, on parsed levels and on the deck run with ideal comparators. The row asks for 2 at six corners on the extracted ct_comparator (doc/comparator.md). latch_resolve and latch_nvt_resolve count the same way, and both read 2 at the six corners on the extracted latches in `signoff run -v signoff/comparator.toml` on the tree that landed them, and at ss and 0 C and ff and 70 C with 0.45 V in `make crossings-extracted` (doc/comparator.md, section Latch comparators). The latches clock their preamplifier one inverter after their latch tail, which is the fix of the first cut's wrong decisions.
 
 The same reader found the native device far from sub-threshold and its models limited to L of 0.5 to 0.9 um, and a flat netlist of the op-amp's first stage with two DTMOS inverters resolved +-5 mV at all six corners. Neither is a fault of the plan.
 

@@ -272,8 +272,16 @@ def block_rows(loaded, cell):
             if spec.get("cell", cell) == cell and figure_source(spec) not in others]
 
 
-def views_path(block):
-    return Path("cells") / block / "views.toml"
+def views_path(block, root=ROOT):
+    """cells/BLOCK/views.toml, or else the one cells/*/BLOCK.views.toml of a folder that holds several blocks."""
+    own = Path("cells") / block / "views.toml"
+    if (Path(root) / own).is_file():
+        return own
+    shared = sorted(Path(root).glob(f"cells/*/{block}.views.toml"))
+    if len(shared) > 1:
+        raise RunError(f"{block} has views files in {len(shared)} folders: "
+                       f"{', '.join(str(path.relative_to(root)) for path in shared)}")
+    return shared[0].relative_to(root) if shared else own
 
 
 def read_views(path, root=ROOT):

@@ -260,31 +260,58 @@ def test_pair_centroids_coincide(name):
     assert misses(cell) == []
 
 
-@pytest.fixture(scope="module")
-def planted_pair(tmp_path_factory):
-    """plain_pair.py with the first finger of A moved 0.05 um right, loaded beside the package's modules."""
+def plant(tmp_path_factory, move):
+    """plain_pair.py with the first finger of A moved right by move um, loaded beside the package's modules."""
     folder = tmp_path_factory.mktemp("planted_plain_pair")
     path = folder / "plain_pair.py"
     shutil.copy(ROOT / "northresh_cells" / "primitives" / "plain_pair.py", path)
     replace_once(path, "gates.append(Box(snap(x), 0, snap(x + l), finger))",
                  "gates.append(Box(snap(x), 0, snap(x + l), finger) if index != 1 else "
-                 "Box(snap(x + 0.05), 0, snap(x + l + 0.05), finger))")
-    name = "northresh_cells.primitives.planted_plain_pair"
+                 f"Box(snap(x + {move}), 0, snap(x + l + {move}), finger))")
+    name = f"northresh_cells.primitives.planted_plain_pair_{str(move).replace('.', 'p')}"
     spec = importlib.util.spec_from_file_location(name, path)
     module = importlib.util.module_from_spec(spec)
     sys.modules[name] = module
-    try:
-        spec.loader.exec_module(module)
-        yield module
-    finally:
-        del sys.modules[name]
+    spec.loader.exec_module(module)
+    return name, module
+
+
+@pytest.fixture(scope="module")
+def planted_pair(tmp_path_factory):
+    name, module = plant(tmp_path_factory, 0.05)
+    yield module
+    del sys.modules[name]
+
+
+@pytest.fixture(scope="module")
+def planted_pair_far(tmp_path_factory):
+    name, module = plant(tmp_path_factory, 0.1)
+    yield module
+    del sys.modules[name]
+
+
+def fingers(name):
+    return sizes.parse(name, "plain_pair_" + name.split("_")[2], ["w", "l", "f"])["f"]
+
+
+def moved(module, name):
+    flavour, values = name.split("_")[2], sizes.parse(name, "plain_pair_" + name.split("_")[2], ["w", "l", "f"])
+    return misses(module.plain_pair(flavour, values["w"], values["l"], values["f"]))
+
+
+# a 0.05 um move of one finger in 16 shifts A's centroid by 3.1 nm, under the check's 5 nm, so the case that was
+# written for pairs of four and eight fingers misses the lvt latch's pair; it stays as a listed miss
+@pytest.mark.parametrize("name", [
+    pytest.param(name, marks=pytest.mark.xfail(strict=True, reason="50 nm over 16 fingers is 3.1 nm, under 5 nm"))
+    if fingers(name) >= 10 else name for name in PAIRS if name in LISTED])
+def test_moved_finger_is_a_miss(planted_pair, name):
+    found = moved(planted_pair, name)
+    assert len(found) == 1 and "nm apart" in found[0]
 
 
 @pytest.mark.parametrize("name", [name for name in PAIRS if name in LISTED])
-def test_moved_finger_is_a_miss(planted_pair, name):
-    flavour, values = name.split("_")[2], sizes.parse(name, "plain_pair_" + name.split("_")[2], ["w", "l", "f"])
-    planted = planted_pair.plain_pair(flavour, values["w"], values["l"], values["f"])
-    found = misses(planted)
+def test_finger_moved_twice_as_far_is_a_miss(planted_pair_far, name):
+    found = moved(planted_pair_far, name)
     assert len(found) == 1 and "nm apart" in found[0]
 
 

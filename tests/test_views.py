@@ -38,6 +38,39 @@ def test_comparator_views_are_read():
     assert (views.offset.bench, views.step.bench, views.corners.row) == ("ct_offset", "ct_step", "ct_delay")
 
 
+def test_latch_views_are_read_from_their_shared_folder():
+    for cell, prefix in (("latch_comparator", "latch_"), ("latch_comparator_nvt", "latch_nvt_")):
+        path = runs.views_path(cell)
+        assert path.as_posix() == f"cells/latch_comparator/{cell}.views.toml"
+        views = runs.read_views(path)
+        assert views.cell == cell and views.run.as_posix() == "build/signoff/comparator"
+        assert (views.offset.bench, views.step.bench, views.corners.row) == (
+            f"{prefix}offset", f"{prefix}step", f"{prefix}delay")
+        assert [pin.name for pin in views.pin] == ["INP", "INN", "CLK", "OUTP", "OUTN", "VDD", "VSS"]
+
+
+def test_views_in_two_folders_fail(tmp_path):
+    for folder in ("one", "two"):
+        (tmp_path / "cells" / folder).mkdir(parents=True)
+        (tmp_path / "cells" / folder / "block.views.toml").write_text("")
+    with pytest.raises(RunError, match="views files in 2 folders"):
+        runs.views_path("block", tmp_path)
+
+
+def test_own_folder_comes_before_a_shared_one(tmp_path):
+    for path in ("cells/block/views.toml", "cells/shared/block.views.toml"):
+        (tmp_path / path).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / path).write_text("")
+    assert runs.views_path("block", tmp_path).as_posix() == "cells/block/views.toml"
+
+
+def test_block_without_views_fails():
+    path = runs.views_path("absent_block")
+    assert path.as_posix() == "cells/absent_block/views.toml"
+    with pytest.raises(RunError, match="missing"):
+        runs.read_views(path)
+
+
 def test_comparator_rows_leave_the_latches_out():
     loaded = runs.load_config(CASE)
     names = [spec["name"] for spec in runs.block_rows(loaded, "ct_comparator")]

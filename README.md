@@ -33,7 +33,11 @@ The catalogue of built sizes is the cell list in signoff/primitives.toml. The su
 
 ## ct_comparator
 
-The continuous-time comparator is the op-amp's first stage at the op-amp's sizes followed by two DTMOS inverters. `make comparator` types out its schematic (cells/ct_comparator/schematic.py), writes its netlist and lays it out from the catalogue cells (cells/ct_comparator/layout.py), whose first stage is placed and routed by the same code as the op-amp's (northresh_cells/floorplan.py). doc/comparator.md gives the design, the benches and the figures. Its configuration is signoff/comparator.toml, which will also hold the two latches. ct_comparator is signed off: `signoff run -v signoff/comparator.toml` ended with SIGNOFF PASS in CI's run of commit 5a6c348 on a fresh clone, with ct_resolve met at the six locked corners on the extracted netlist. Its datasheet is doc/ct_comparator_datasheet.md.
+The continuous-time comparator is the op-amp's first stage at the op-amp's sizes followed by two DTMOS inverters. `make comparator` types out its schematic (cells/ct_comparator/schematic.py), writes its netlist and lays it out from the catalogue cells (cells/ct_comparator/layout.py), whose first stage is placed and routed by the same code as the op-amp's (northresh_cells/floorplan.py). doc/comparator.md gives the design, the benches and the figures. Its configuration is signoff/comparator.toml, which also holds the two latches. ct_comparator is signed off: `signoff run -v signoff/comparator.toml` ended with SIGNOFF PASS in CI's run of commit 5a6c348 on a fresh clone, with ct_resolve met at the six locked corners on the extracted netlist. Its datasheet is doc/ct_comparator_datasheet.md.
+
+## Latch comparators
+
+latch_comparator and latch_comparator_nvt are double-tail latches that differ in their input pair alone, nfet_01v8_lvt in the first and the native nfet_03v3_nvt in the second. One schematic script (cells/latch_comparator/schematic.py) and one layout script (cells/latch_comparator/layout.py) write both, with the flavour, lvt or nvt, as their one argument, and `make comparator` builds them with ct_comparator. doc/comparator.md gives their design, topology trial, figures and second calculations. Their views files, cells/latch_comparator/latch_comparator.views.toml and latch_comparator_nvt.views.toml, are read by `make datasheet BLOCK=latch_comparator` and the crossing tables as cells/BLOCK/views.toml is for the other blocks.
 
 ## Tools
 

@@ -138,7 +138,7 @@ On the three figures that the choice rests on, the DTMOS nfet keeps the trip poi
 
 ## Substrate pair
 
-`plain_pair` draws the input pair of the clocked latches, two nfets with their bodies on the substrate, in one ABBA row inside one substrate ring on VSS. Flavour `lvt` draws nfet_01v8_lvt fingers and flavour `nvt` the native nfet_03v3_nvt, so the two latches can differ in this cell alone. `plain_pair_nvt_w4_l0p5_f4` holds two devices of 4 um and 0.5 um length, four fingers each. Half of A stands at each end of the row and B in the middle, with a dummy at each end whose gate, source and drain are on S. The finger count must be even. Where a half of A has an odd finger count the diffusion is broken by 0.3 um, and the break is repeated at the mirrored place, so both centroids stay on the middle of the row.
+`plain_pair` draws the input pair of the clocked latches, two nfets with their bodies on the substrate, in one ABBA row inside one substrate ring on VSS. Flavour `lvt` draws nfet_01v8_lvt fingers and flavour `nvt` the native nfet_03v3_nvt, so the two latches can differ in this cell alone. `plain_pair_nvt_w4_l0p5_f4` holds two devices of 4 um and 0.5 um length, four fingers each. The latches do not use it. At the 50 nA a device that their tail gives, a native device 0.5 um long has its source within 90 mV of its drain and no gain, so latch_comparator_nvt takes `plain_pair_nvt_w8_l0p9_f8` at the longest length that the kit models (design in the comparators' manual, section Latch comparators). Half of A stands at each end of the row and B in the middle, with a dummy at each end whose gate, source and drain are on S. The finger count must be even. Where a half of A has an odd finger count the diffusion is broken by 0.3 um, and the break is repeated at the mirrored place, so both centroids stay on the middle of the row.
 
 B's gates end on a poly bar just under the row. A's gates reach past it to a second bar under the whole row, which joins both halves on poly and li. Each drain's metal1 strip runs down across both bars to a metal2 bus, one for DA and one for DB, and the sources go up to a metal1 bus. The dummy gates are tied to the source bus through a poly contact above the row, as in the nfet mirror.
 
@@ -181,7 +181,7 @@ Every pair and mirror generator returns the centroid of each device's fingers, t
 
 ## Catalogue
 
-The areas are signoff's CELL.area_um2 figures from `signoff run signoff/primitives.toml`, which passes DRC, LVS with device sizes and extraction for every cell but the lone guard ring (see signoff/pending).
+The areas are signoff's CELL.area_um2 figures from `signoff run signoff/primitives.toml` (the six latch cells from the run on the working tree that adds them, on top of 97d5e9e), which passes DRC, LVS with device sizes and extraction for every cell but the lone guard ring (see signoff/pending).
 
 | cell | size | use | area (um2) |
 |---|---|---|---|
@@ -203,10 +203,16 @@ The areas are signoff's CELL.area_um2 figures from `signoff run signoff/primitiv
 | mim_array_w9p2_l9p2_r2_c3 | 2 x 3 units of 9.2 x 9.2 um | op-amp Miller capacitor, 1.05 pF | 2257.8 |
 | inverter_wp0p42_wn0p42_l3 | 0.42/3 um pfet and nfet | ct_comparator first inverter | 219.7 |
 | inverter_wp1_wn1_l1 | 1/1 um pfet and nfet | ct_comparator second inverter | 190.2 |
-| plain_nfet_w1_l0p5_f2 | 1/0.5 um, 2 fingers | | 18.5 |
+| plain_nfet_w1_l0p5_f2 | 1/0.5 um, 2 fingers | latch clock inverters, tail, cross-coupled nfets | 18.5 |
 | plain_pfet_w1_l0p5_f2 | 1/0.5 um, 2 fingers | | 38.9 |
 | plain_pair_lvt_w4_l0p5_f4 | 2 x 4/0.5 um nfet_01v8_lvt, 4 fingers each | | 77.0 |
 | plain_pair_nvt_w4_l0p5_f4 | 2 x 4/0.5 um nfet_03v3_nvt, 4 fingers each | | 81.6 |
+| plain_nfet_w4_l0p5_f8 | 4/0.5 um, 8 fingers | latch output switches | 44.4 |
+| plain_pfet_w2_l0p75_f2 | 2/0.75 um, 2 fingers | latch clock inverters, precharge | 45.4 |
+| plain_pfet_w4_l0p75_f4 | 4/0.75 um, 4 fingers | latch tail | 62.5 |
+| plain_pfet_w8_l0p75_f8 | 8/0.75 um, 8 fingers | latch cross-coupled pfets | 96.6 |
+| plain_pair_lvt_w16_l0p5_f16 | 2 x 16/0.5 um nfet_01v8_lvt, 16 fingers each | latch_comparator input pair | 227.7 |
+| plain_pair_nvt_w8_l0p9_f8 | 2 x 8/0.9 um nfet_03v3_nvt, 8 fingers each | latch_comparator_nvt input pair | 178.2 |
 
 The deep n-well and its ring make up most of an nfet DTMOS cell's area, and the dummy ring most of a small MIM array's. A lone guard ring has no device, so signoff's LVS refuses it and a Magic extraction in tests/test_guard_ring.py stands in (see signoff/pending).
 

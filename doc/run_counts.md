@@ -7,7 +7,7 @@ CI time is planned in ngspice runs, because every run pays for loading the PDK's
 | primitives | dtmos_p, dtmos_n, mirror, mim, six mirror ratio benches and two inverter trip benches: 12 x 6 = 72 | mirror_mc and pair_mc, 30 each at tt_cold: 60 | 132 |
 | opamp | loop, supply, swing, cmrr, psrr: 5 x 6 = 30, and the own rows' 13 (loop at six corners with +50 mV and -50 mV common mode, startup at ff_hot) | offset, 30 at each of six corners, shared by offset and offset_neg: 180 | 223 |
 | comparator, ct_comparator only | ct_resolve, ct_step, ct_hyst, ct_supply: 4 x 6 = 24 | ct_offset, 30 at tt_cold: 30 | 54 |
-| comparator, the latches to come | latch_step, latch_kick, latch_nvt_step, latch_nvt_kick and a resolve bench of each latch: 6 x 6 = 36 | latch_offset, latch_nvt_offset, 30 each at tt_cold: 60 | 96 |
+| comparator, the latches | latch_resolve, latch_step, latch_kick and their latch_nvt_ twins: 6 x 6 = 36 | latch_offset, latch_nvt_offset, 30 each at tt_cold: 60 | 96 |
 | multiplier | mult: 1 x 6 = 6 | none | 6 |
 | memristor | loop_2k, loop_8k, loops, supply: 4 x 6 = 24 | pinch rows on loop_2k and loop_8k, 30 each at tt_cold: 60 | 84 |
 | all | | | 595 |
@@ -54,3 +54,6 @@ In that CI run (`.ci/run` on a fresh clone of a33e783 with an empty HOME, 19.5 m
 ## The comparator
 
 `signoff run -j 4 -v signoff/comparator.toml` on the extracted ct_comparator (4,006 resistors and 392 fF of wiring), in the working tree that became the landing of the comparator, took 376 s for the spec check's 54 runs with 4 jobs, about 24 minutes of one core, while other simulations ran beside it. ct_offset was the largest share: one sample took 22 s with its first sweep (0.5 mV and then 5 uV steps), and 10 s after the sweep was cut to 1 mV and then 20 uV steps, which moved that sample's offset by 3.4 uV. The 4 ms ramp of ct_hyst and the 220 us step of ct_step are the other long runs. The comparator runs beside the op-amp under `make -j`, so CI's wall time is still set by the op-amp.
+
+The latches made the comparator's configuration the longest of CI's. Their decks run with tight tolerances (doc/comparator.md, section Latch comparators), and each latch_offset sample is 13 transient runs of 40 us. `signoff run -v signoff/comparator.toml` with both latches, on the working tree that landed them, took 12.7 minutes in all and 84 minutes of one core, while a helper's simulations ran beside it. In an earlier run of the same benches at ngspice's default tolerances, with 16 halvings and steps limited to 1 ns and 0.5 ns in the step and kick benches, one latch_offset sample took about 3.8 minutes on the extracted netlist and the run was stopped after 35 minutes.
+

@@ -1,0 +1,60 @@
+# latch_comparator datasheet
+
+latch_comparator is a clocked double-tail latch comparator for a 0.5 V supply split as +0.25 V and -0.25 V, with an nfet_01v8_lvt pair, 16 um a side and 0.5 um long. A preamplifier discharges two precharged nodes at a rate set by the inputs, and a cross-coupled latch on its own clocked tail turns the difference into full-swing outputs. It draws no static current beyond leakage and needs no bias.
+
+Every figure below comes from the signoff run in build/signoff/comparator on the layout netlist, whose verdict was PASS. The datasheet was written by `python3 -m northresh_cells.datasheet --block latch_comparator` at commit 97d5e9e with uncommitted changes.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| INP | input | non-inverting input, about analog ground |
+| INN | input | inverting input, about analog ground |
+| CLK | input | clock from VSS to VDD, reset while low and evaluation while high |
+| OUTP | output | at VSS in reset, at VDD in evaluation when INP is above INN |
+| OUTN | output | at VSS in reset, at VDD in evaluation when INP is below INN |
+| VDD | supply | +0.25 V |
+| VSS | supply | -0.25 V, also the substrate |
+
+## Figures by corner
+
+The margin is the distance of the worst value from its limit. The signoff column gives the verdict of the run for the row.
+
+| row | point | unit | limit | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | worst | margin | signoff |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| latch_delay |  | ns | none (stretch) | 1195 | 162.3 | 4152 | 339.6 | 433.8 | 91.35 |  |  | stretch |
+| latch_offset | 3sigma of 30 samples | mV | none (stretch) | -17.05 / 15.4 |  |  |  |  |  |  |  | stretch |
+| latch_kickback |  | mV | none (stretch) | 0.9812 | 3.127 | 0.5016 | 1.399 | 2.708 | 5.503 |  |  | stretch |
+| latch_resolve |  |  | at least 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 0 | pass |
+
+## Offset
+
+The histogram holds every mismatch sample of the latch_offset bench in the run, at each corner of the latch_offset row.
+
+![offset samples](latch_comparator_offset.png)
+
+## Step response
+
+INP sits 10 mV above INN for two clock periods and 10 mV below it for two more. The delay is the later of the two decisions' times from the rising clock edge to the winning output at analog ground.
+
+The curves are those that the run's latch_step bench wrote, at the corners of the least and the greatest delay and at tt_cold.
+
+| corner | delay (ns) |
+|---|---|
+| ff_hot | 91.35 |
+| ss_cold | 4152 |
+| tt_cold | 1195 |
+
+![step response](latch_comparator_step.png)
+
+## Layout
+
+![layout](latch_comparator_layout.png)
+
+The area of the layout is 3348 um2, the bounding box that signoff's layout checks measured.
+
+## Open items
+
+The run passed every row of the specification.
+
+signoff/pending holds no row of latch_comparator.
