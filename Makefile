@@ -8,11 +8,11 @@ SOURCES := $(wildcard northresh_cells/*.py northresh_cells/primitives/*.py)
 
 CONFIGS := primitives opamp comparator multiplier memristor
 
-.PHONY: all primitives benches symbols analysis opamp comparator check-dtmos signoff test clean FORCE
+.PHONY: all primitives benches symbols analysis opamp comparator multiplier check-dtmos signoff test clean FORCE
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: primitives benches symbols analysis opamp comparator
+all: primitives benches symbols analysis opamp comparator multiplier
 
 primitives: $(CELLS:%=$(PRIMITIVES)/%.mag)
 
@@ -140,6 +140,19 @@ $(LATCHES:%=build/comparator/%.sch): build/comparator/%.sch: cells/latch_compara
 
 $(LATCHES:%=build/comparator/%.spice): build/comparator/%.spice: cells/latch_comparator/%.sch symbols primitives
 	$(call xschem_netlist,$*,$(LATCH_PORTS))
+
+# the four-quadrant multiplier, typed out from its table of chosen cells
+MULTIPLIER_PORTS := VXP VXN VYP VYN IOUT IBIAS VDD VSS
+
+multiplier: build/multiplier/ulv_multiplier.sch build/multiplier/ulv_multiplier.spice
+
+build/multiplier/ulv_multiplier.sch: cells/ulv_multiplier/schematic.py cells/ulv_multiplier/cells.toml $(CATALOGUE) \
+		$(SOURCES)
+	@mkdir -p $(@D)
+	$(PYTHON) cells/ulv_multiplier/schematic.py $@
+
+build/multiplier/ulv_multiplier.spice: cells/ulv_multiplier/ulv_multiplier.sch symbols primitives
+	$(call xschem_netlist,ulv_multiplier,$(MULTIPLIER_PORTS))
 
 # every catalogue cell, DTMOS cells in full and the others for their tap rings alone, and the blocks, the
 # latches for their rings alone; each verdict is printed before the status is judged

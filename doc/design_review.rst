@@ -145,17 +145,17 @@ Before the comparators and the multiplier were begun, one reader went through th
      - A body-driven pfet_01v8_lvt multiplier core (200/2 um, 20 nA tail) reads k_ratio 0.61 to 0.71 at the six corners against the 0.75 row, because its gmb V_t / I is 0.21 to 0.24 where equation (12) assumes 1 - kappa (0.31 to 0.33). An nfet_01v8_lvt core reads 1.01 to 1.04.
      - high
      - Core devices are nfet_01v8_lvt in isolated p-wells over deep n-well. The slope is fitted over a few millivolts, and gm/I and gmb/I of the core device are kappa's second simulation.
-     - open: the multiplier's hand analysis, schematic and mult bench at six corners
+     - The core is four bulk_nfet_w460_l2_f46 cells. ``signoff run -v signoff/multiplier.toml`` on the tree that added the schematic reads k_ratio 0.907 to 1.044 on the schematic at six corners, and ``python3 -m northresh_cells.analysis multiplier --simulate`` compares kappa and kappa_b with gm/I and gmb/I of ngspice, where kappa_b misses its 10 percent at the three 70 C corners, a listed miss (doc/multiplier.md). Open: the same rows on the layout.
    * - U2
      - The pfet core's common source needs +216 to +253 mV at ss and 0 C, which leaves its tail 34 mV against 3 V_t (71 mV), so the tail passes about 76 percent of its current. k_ratio divides by the measured current and cannot see it.
      - high
      - nfet core with its tail from VSS. The sizing holds the tail's drain-source voltage to at least 3 V_t at ss and 0 C and at 0.45 V, and the bench prints the tail voltage and current ratio, held by a row of the project's own.
-     - open: the multiplier's sizing, its bench and its own row
+     - The analysis sizes the core for a tail VDS of 76.1 mV at ss and 0 C with 0.45 V against 70.6 mV, and the mult bench reads 102 to 223 mV and a tail ratio of 0.905 to 1.013 on the schematic at six corners (doc/multiplier.md). Open: the row on tail_ratio, whose limit is not derived yet, and the crossings of the bench.
    * - U3
      - At the tile's zero crossing the last multiplier's output at zero input becomes tile current. One output mirror at 1 percent error on I_b/2 gives 0.5 percent of I_b against a full scale of 9 to 14 percent of I_b, so the pinch ratio reads 0.053 before lag and offset.
      - high
      - The zero-input output over full scale is printed at six corners and held by a row of the project's own from the tile's pinch budget. Lag, offset and this output share the 0.05.
-     - open: the multiplier's bench and its own row
+     - The mult bench prints zero_ratio at six corners, and it reads 0.028 to 0.313 on the schematic, far over any share of the 0.05 (doc/multiplier.md, section Open items). Open: an output stage that holds the mirrors' drains at their diodes' level, and the row.
    * - U4
      - A row of the project's own listed in signoff/pending fails the lock, and without the pending row a row whose bench is missing fails spec, so rows written for all three comparators at once fail CI until all three are built.
      - high
@@ -165,7 +165,7 @@ Before the comparators and the multiplier were begun, one reader went through th
      - A first-cut double-tail latch put both outputs within 23 mV of opposite rails at every corner for +-5 mV, yet decided +5 mV one way at five corners and the other way at ss and 0 C. With an nvt pair the decision split three and three.
      - high
      - The resolve figure counts right decisions (the output named for the sign at its rail, the other at the other rail) for each sign, 2 at every corner, for every comparator.
-     - The ct_resolve bench counts right decisions through ``python3 -m northresh_cells.decisions``, and tests/test_decisions.py gives 0 for a swapped sense and does not count an output 51 mV from its rail, on parsed levels and on the deck run with ideal comparators. The row asks for 2 at six corners on the extracted ct_comparator (doc/comparator.md). latch_resolve and latch_nvt_resolve count the same way, and both read 2 at the six corners on the extracted latches in `signoff run -v signoff/comparator.toml` on the tree that landed them, and at ss and 0 C and ff and 70 C with 0.45 V in `make crossings-extracted` (doc/comparator.md, section Latch comparators). The latches clock their preamplifier one inverter after their latch tail, which is the fix of the first cut's wrong decisions.
+     - The ct_resolve bench counts right decisions through ``python3 -m northresh_cells.decisions``, and tests/test_decisions.py gives 0 for a swapped sense and does not count an output 51 mV from its rail, on parsed levels and on the deck run with ideal comparators. The row asks for 2 at six corners on the extracted ct_comparator (doc/comparator.md). latch_resolve and latch_nvt_resolve count the same way, and both read 2 at the six corners on the extracted latches in ``signoff run -v signoff/comparator.toml`` on the tree that landed them, and at ss and 0 C and ff and 70 C with 0.45 V in ``make crossings-extracted`` (doc/comparator.md, section Latch comparators). The latches clock their preamplifier one inverter after their latch tail, which is the fix of the first cut's wrong decisions.
 
 The same reader found the native device far from sub-threshold and its models limited to L of 0.5 to 0.9 um, and a flat netlist of the op-amp's first stage with two DTMOS inverters resolved +-5 mV at all six corners. Neither is a fault of the plan.
 

@@ -16,6 +16,7 @@ GENERATORS = {
     "plain_nfet": ("plain", "plain_nfet"),
     "plain_pfet": ("plain", "plain_pfet"),
     "plain_pair": ("plain_pair", "plain_pair"),
+    "bulk_nfet": ("dtmos", "bulk_nfet"),
 }
 
 

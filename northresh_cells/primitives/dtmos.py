@@ -156,18 +156,30 @@ def paint_row(layout, facts, finger, l, fingers, origin=0.0):
     return Row(regions, gate_li, source_bus, drain_bus, inner)
 
 
-def paint_device(layout, flavour, finger, l, fingers, origin=0.0):
-    """One DTMOS device with both of its rings, its leftmost diffusion at x = origin."""
+def gate_pad(layout, row, pad=0.6):
+    """G on metal1 at the gate bar's left end, under the first source region, where no drain strip runs."""
+    first = row.regions[0]
+    centre_x = (first[0] + first[1]) / 2
+    centre_y = (row.gate_li.y1 + row.gate_li.y2) / 2
+    layout.paint("li", Box(snap(centre_x - pad / 2), row.gate_li.y1, row.gate_li.x2, row.gate_li.y2))
+    return mcon_pad(layout, Box(centre_x, centre_y, centre_x, centre_y), vertical=False, length=pad)
+
+
+def paint_device(layout, flavour, finger, l, fingers, origin=0.0, strap=True):
+    """One DTMOS device with both of its rings, its leftmost diffusion at x = origin. Without the strap the
+    body ring is a port of its own, B, and the gate has its own pad."""
     facts = FLAVOURS[flavour]
     row = paint_row(layout, facts, finger, l, fingers, origin)
     gate_li, source_bus, drain_bus = row.gate_li, row.source_bus, row.drain_bus
 
     # inner ring on the body, strapped to the gate bar at both ends
     inner_outer, inner_li = paint_ring(layout, facts["body"], row.inner)
-    layout.paint("li", Box(inner_li[2].x1, gate_li.y1, inner_li[3].x2, gate_li.y2))
-    gate_pad = mcon_pad(layout, inner_li[2], vertical=True)
-
-    ports = {"D": drain_bus, "G": gate_pad, "S": source_bus}
+    if strap:
+        layout.paint("li", Box(inner_li[2].x1, gate_li.y1, inner_li[3].x2, gate_li.y2))
+        ports = {"D": drain_bus, "G": mcon_pad(layout, inner_li[2], vertical=True), "S": source_bus}
+    else:
+        ports = {"D": drain_bus, "G": gate_pad(layout, row), "S": source_bus,
+                 "B": mcon_pad(layout, inner_li[2], vertical=True)}
     deep_li = None
     if flavour == "p":
         well = inner_outer.grow(rules.NWELL_ENCLOSE_TAP)
@@ -198,22 +210,24 @@ def paint_device(layout, flavour, finger, l, fingers, origin=0.0):
     return Device(ports, substrate, substrate_li, deep_li)
 
 
-def _dtmos(flavour, w, l, fingers, kit):
+def _dtmos(flavour, w, l, fingers, kit, strap=True):
     check_kit(kit)
     facts = FLAVOURS[flavour]
     fingers = int(fingers) if fingers == int(fingers) else fingers
     finger = check_sizes(facts["model"], w, l, fingers)
-    generator = f"dtmos_{flavour}fet"
+    generator = f"dtmos_{flavour}fet" if strap else f"bulk_{flavour}fet"
     name = sizes.name(generator, w=w, l=l, f=fingers)
     layout = Layout(name)
-    device = paint_device(layout, flavour, finger, l, fingers)
+    device = paint_device(layout, flavour, finger, l, fingers, strap=strap)
 
     order = ["D", "G", "S", "VDD", "VSS"] if flavour == "n" else ["D", "G", "S", "VSS"]
+    if not strap:
+        order.insert(3, "B")
     for port in order:
         layout.port(port, "metal1", device.ports[port])
 
     lines = ["* written by northresh_cells.primitives.dtmos", f".subckt {name} {' '.join(order)}"]
-    lines += fingers_of(facts["model"], finger, l, fingers, "XM", "D G S G")
+    lines += fingers_of(facts["model"], finger, l, fingers, "XM", "D G S G" if strap else "D G S B")
     lines.append(f".ends {name}")
     return Cell(name, order, layout, "\n".join(lines) + "\n", "northresh_cells.primitives.dtmos")
 
@@ -226,6 +240,11 @@ def dtmos_nfet(w, l, f=1, kit="sky130"):
     return _dtmos("n", w, l, f, kit)
 
 
+def bulk_nfet(w, l, f=1, kit="sky130"):
+    """An nfet in an isolated p-well over deep n-well whose body is the port B, for devices driven at the body."""
+    return _dtmos("n", w, l, f, kit, strap=False)
+
+
 def _parser(generator, function):
     def from_name(name, kit="sky130"):
         values = sizes.parse(name, generator, ["w", "l", "f"])
@@ -235,3 +254,4 @@ def _parser(generator, function):
 
 dtmos_pfet.from_name = _parser("dtmos_pfet", dtmos_pfet)
 dtmos_nfet.from_name = _parser("dtmos_nfet", dtmos_nfet)
+bulk_nfet.from_name = _parser("bulk_nfet", bulk_nfet)

@@ -3,21 +3,12 @@ from ..kit import check_kit, snap
 from ..layout import Box, Layout
 from . import rules
 from .cell import Cell
-from .dtmos import FLAVOURS, check_sizes, fingers_of, paint_row
+from .dtmos import FLAVOURS, check_sizes, fingers_of, gate_pad, paint_row
 from .guard_ring import mcon_pad, paint_ring
 
 PORTS = {"n": ["D", "G", "S", "VSS"], "p": ["D", "G", "S", "VDD", "VSS"]}
 BODIES = {"n": "VSS", "p": "VDD"}
 PAD = 0.6
-
-
-def gate_pad(layout, row):
-    """G on metal1 at the gate bar's left end, under the first source region, where no drain strip runs."""
-    first = row.regions[0]
-    centre_x = (first[0] + first[1]) / 2
-    centre_y = (row.gate_li.y1 + row.gate_li.y2) / 2
-    layout.paint("li", Box(snap(centre_x - PAD / 2), row.gate_li.y1, row.gate_li.x2, row.gate_li.y2))
-    return mcon_pad(layout, Box(centre_x, centre_y, centre_x, centre_y), vertical=False, length=PAD)
 
 
 def _plain(flavour, w, l, fingers, kit):
@@ -28,7 +19,7 @@ def _plain(flavour, w, l, fingers, kit):
     name = sizes.name(f"plain_{flavour}fet", w=w, l=l, f=fingers)
     layout = Layout(name)
     row = paint_row(layout, facts, finger, l, fingers)
-    ports = {"D": row.drain_bus, "G": gate_pad(layout, row), "S": row.source_bus}
+    ports = {"D": row.drain_bus, "G": gate_pad(layout, row, PAD), "S": row.source_bus}
 
     # the pfet's n-well and its n-tap ring on VDD
     guard = row.inner

@@ -21,7 +21,7 @@ The layout check `python3 -m northresh_cells.checks.dtmos CELL.gds CELL.spice` f
 
 ## Hand analysis
 
-`python3 -m northresh_cells.analysis` fits equations (10) and (11) of "An Ultra Low-Voltage Ultra Low-Power Memristor" to ngspice sweeps of the lvt devices and sizes the op-amp from them. Its subcommands are `sweep` and `capacitance` (remake the fixtures in tests/cases/analysis), `fits` (print the fitted parameters), `junction` (forward-bias junction check of the op-amp's DTMOS devices) and `size` (write cells/ulv_opamp/sizing.toml and print the predicted figures; `--simulate` and `--inverter` add the ngspice check and the inverter output study). doc/analysis.md holds the results.
+`python3 -m northresh_cells.analysis` fits equations (10) and (11) of "An Ultra Low-Voltage Ultra Low-Power Memristor" to ngspice sweeps of the lvt devices and sizes the op-amp from them. Its subcommands are `sweep` and `capacitance` (remake the fixtures in tests/cases/analysis), `fits` (print the fitted parameters), `junction` (forward-bias junction check of the op-amp's DTMOS devices) `size` (write cells/ulv_opamp/sizing.toml and print the predicted figures; `--simulate` and `--inverter` add the ngspice check and the inverter output study) and `multiplier` (the multiplier's couplings, constants, headroom and sizes, written to cells/ulv_multiplier/sizing.toml and kappa.toml). doc/analysis.md holds the op-amp's results and doc/multiplier.md the multiplier's.
 
 ## ulv_opamp
 
@@ -38,6 +38,10 @@ The continuous-time comparator is the op-amp's first stage at the op-amp's sizes
 ## Latch comparators
 
 latch_comparator and latch_comparator_nvt are double-tail latches that differ in their input pair alone, nfet_01v8_lvt in the first and the native nfet_03v3_nvt in the second. One schematic script (cells/latch_comparator/schematic.py) and one layout script (cells/latch_comparator/layout.py) write both, with the flavour, lvt or nvt, as their one argument, and `make comparator` builds them with ct_comparator. doc/comparator.md gives their design, topology trial, figures and second calculations. Their views files, cells/latch_comparator/latch_comparator.views.toml and latch_comparator_nvt.views.toml, are read by `make datasheet BLOCK=latch_comparator` and the crossing tables as cells/BLOCK/views.toml is for the other blocks.
+
+## ulv_multiplier
+
+The four-quadrant multiplier is typed out by cells/ulv_multiplier/schematic.py from the catalogue cells that cells/ulv_multiplier/cells.toml names, and `make multiplier` writes its netlist. benches/multiplier/mult.sp and its post script `python3 -m northresh_cells.mult` print k_ratio, quadrants and the other figures of doc/multiplier.md. The schematic meets k_ratio_low, k_ratio_high and quadrants at the six corners. The layout is not built, and the output at zero input is still far too large (doc/multiplier.md, section Open items), so the multiplier's rows stay in signoff/pending.
 
 ## Tools
 

@@ -58,7 +58,7 @@ Magic books the diffusion of a gate net's dummies unevenly (one dummy takes the 
 
 A trailing key y folds a mirror into rows, so `current_mirror_n_w20_l1_f2_r60_o1_y2` draws the 1:60 mirror in two rows stacked inside one substrate ring (in `dp`, one n-well with one inner n-tap ring). Every row holds the same share of the reference and of each output, is common-centroid on its own and has a dummy at each end. The rows' source buses are joined by a metal1 lane at the left and each output's metal2 buses by a metal1 lane of its own at the right, and every port keeps one net and one label, on the bottom row. A row count of zero, or one that does not divide every device's finger count, is refused. Where the outputs' ratios differ, r lists one ratio for each output joined by x, so `current_mirror_dp_w10_l4_f2_r1x0p5_o2` gives OUT1 two fingers and OUT2 one.
 
-Every catalogue mirror has a bench of its own, ratio_CELL, at its design current (20 nA into REF, 10 nA for the op-amp's first-stage mirrors), with every output held at the reference's drain voltage by an ideal follower, and a ratio row of the project's own at 1 percent. In CI's `signoff run -v signoff/primitives.toml` on a fresh clone of ce960c9 the worst is 0.48 percent (ratio_dp_w10_l4_f2_r1_o2 at ss_hot). The DTMOS mirrors read above the solver's resolution because the forward-biased source-body junctions of their fingers feed current into REF that the reference device does not conduct (0.011 percent of 20 nA, 2.2 pA, for ratio_dp_w10_l4_f2_r1_o2 at tt_cold in the same run).
+Every catalogue mirror has a bench of its own, ratio_CELL, at its design current (20 nA into REF, 10 nA for the op-amp's first-stage mirrors), with every output held at the reference's drain voltage by an ideal follower, and a ratio row of the project's own at 1 percent. In CI's `signoff run -v signoff/primitives.toml` on a fresh clone of ce960c9 the worst is 0.48 percent (ratio_dp_w10_l4_f2_r1_o2 at ss_hot). The multiplier's two mirrors read at most 0.0054 percent (ratio_n_w10_l4_f2_r1_o1) and 0.025 percent (ratio_dp_w10_l1_f2_r1_o1), both at ss_hot, in `signoff sim signoff/primitives.toml BENCH` on the working tree that adds them. The DTMOS mirrors read above the solver's resolution because the forward-biased source-body junctions of their fingers feed current into REF that the reference device does not conduct (0.011 percent of 20 nA, 2.2 pA, for ratio_dp_w10_l4_f2_r1_o2 at tt_cold in the same run).
 
 ## Inverter
 
@@ -136,6 +136,17 @@ On the three figures that the choice rests on, the DTMOS nfet keeps the trip poi
 | VDD | | n-tap ring and body, metal1 |
 | VSS | substrate ring and body, metal1 | substrate ring, metal1 |
 
+## Body-driven nfet
+
+`bulk_nfet` draws the device of `dtmos_nfet`, with its isolated p-well, deep n-well and three rings, but leaves out the li strap from the gate bar to the p-well ring. The p-well ring is then the body port B, and G is a metal1 pad on the gate bar's li at its left end, as in `plain_nfet`. It serves the multiplier's core, whose bodies carry one of the inputs. `bulk_nfet_w460_l2_f46` is a 460 um wide nfet_01v8_lvt of 2 um length in 46 fingers of 10 um.
+
+| port | net |
+|---|---|
+| D, G, S | drain bus, gate pad, source bus, metal1 |
+| B | p-well ring and body, metal1 |
+| VDD | deep n-well's n-tap ring, metal1 |
+| VSS | substrate ring, metal1 |
+
 ## Substrate pair
 
 `plain_pair` draws the input pair of the clocked latches, two nfets with their bodies on the substrate, in one ABBA row inside one substrate ring on VSS. Flavour `lvt` draws nfet_01v8_lvt fingers and flavour `nvt` the native nfet_03v3_nvt, so the two latches can differ in this cell alone. `plain_pair_nvt_w4_l0p5_f4` holds two devices of 4 um and 0.5 um length, four fingers each. The latches do not use it. At the 50 nA a device that their tail gives, a native device 0.5 um long has its source within 90 mV of its drain and no gain, so latch_comparator_nvt takes `plain_pair_nvt_w8_l0p9_f8` at the longest length that the kit models (design in the comparators' manual, section Latch comparators). Half of A stands at each end of the row and B in the middle, with a dummy at each end whose gate, source and drain are on S. The finger count must be even. Where a half of A has an odd finger count the diffusion is broken by 0.3 um, and the break is repeated at the mirrored place, so both centroids stay on the middle of the row.
@@ -181,7 +192,7 @@ Every pair and mirror generator returns the centroid of each device's fingers, t
 
 ## Catalogue
 
-The areas are signoff's CELL.area_um2 figures from `signoff run signoff/primitives.toml` (the six latch cells from the run on the working tree that adds them, on top of 97d5e9e), which passes DRC, LVS with device sizes and extraction for every cell but the lone guard ring (see signoff/pending).
+The areas are signoff's CELL.area_um2 figures from `signoff run signoff/primitives.toml` (the six latch cells from the run on the working tree that adds them, on top of 97d5e9e, and the three multiplier cells from the run on the working tree that adds them, on top of 3415b02), which passes DRC, LVS with device sizes and extraction for every cell but the lone guard ring (see signoff/pending).
 
 | cell | size | use | area (um2) |
 |---|---|---|---|
@@ -213,6 +224,9 @@ The areas are signoff's CELL.area_um2 figures from `signoff run signoff/primitiv
 | plain_pfet_w8_l0p75_f8 | 8/0.75 um, 8 fingers | latch cross-coupled pfets | 96.6 |
 | plain_pair_lvt_w16_l0p5_f16 | 2 x 16/0.5 um nfet_01v8_lvt, 16 fingers each | latch_comparator input pair | 227.7 |
 | plain_pair_nvt_w8_l0p9_f8 | 2 x 8/0.9 um nfet_03v3_nvt, 8 fingers each | latch_comparator_nvt input pair | 178.2 |
+| bulk_nfet_w460_l2_f46 | 460/2 um, 46 fingers | multiplier core M1 to M4 | 2457.1 |
+| current_mirror_n_w10_l4_f2_r1_o1 | 1:1, 10/4 um | multiplier tail M12, M7 and output M9, M11 | 270.5 |
+| current_mirror_dp_w10_l1_f2_r1_o1 | 1:1 DTMOS, 10/1 um | multiplier loads M5, M8 and M6, M10 | 143.8 |
 
 The deep n-well and its ring make up most of an nfet DTMOS cell's area, and the dummy ring most of a small MIM array's. A lone guard ring has no device, so signoff's LVS refuses it and a Magic extraction in tests/test_guard_ring.py stands in (see signoff/pending).
 
