@@ -150,7 +150,7 @@ Before the comparators and the multiplier were begun, one reader went through th
      - The pfet core's common source needs +216 to +253 mV at ss and 0 C, which leaves its tail 34 mV against 3 V_t (71 mV), so the tail passes about 76 percent of its current. k_ratio divides by the measured current and cannot see it.
      - high
      - nfet core with its tail from VSS. The sizing holds the tail's drain-source voltage to at least 3 V_t at ss and 0 C and at 0.45 V, and the bench prints the tail voltage and current ratio, held by a row of the project's own.
-     - The analysis sizes the core for a tail VDS of 76.1 mV at ss and 0 C with 0.45 V against 70.6 mV, and the mult bench reads 102 to 223 mV and a tail ratio of 0.905 to 1.013 on the schematic at six corners (doc/multiplier.md). Open: the row on tail_ratio, whose limit is not derived yet, and the crossings of the bench.
+     - The analysis sizes the core for a tail VDS of 76.1 mV at ss and 0 C with 0.45 V against 70.6 mV, and the mult bench reads 102 to 223 mV and a tail ratio of 0.905 to 1.013 on the schematic at six corners (doc/multiplier.md). At ss and 0 C with 0.45 V the bench reads 77.5 mV on the schematic. Open: the row on tail_ratio, which comes with the layout.
    * - U3
      - At the tile's zero crossing the last multiplier's output at zero input becomes tile current. One output mirror at 1 percent error on I_b/2 gives 0.5 percent of I_b against a full scale of 9 to 14 percent of I_b, so the pinch ratio reads 0.053 before lag and offset.
      - high

@@ -8,7 +8,7 @@ from northresh_cells.analysis import fits, spice
 from northresh_cells.analysis import multiplier as mult
 from northresh_cells.analysis.multiplier import MultiplierError
 
-FIXTURE = ROOT / "tests" / "cases" / "analysis" / "multiplier_op.csv"
+FIXTURE = ROOT / "tests" / "cases" / "multiplier" / "op.csv"
 HOT = ("tt_hot", "ss_hot", "ff_hot")
 
 

@@ -14,7 +14,7 @@ from . import fits, spice
 
 SIZING = fits.ROOT / "cells" / "ulv_multiplier" / "sizing.toml"
 KAPPA = fits.ROOT / "cells" / "ulv_multiplier" / "kappa.toml"
-FIXTURE = fits.DEFAULT_FOLDER / "multiplier_op.csv"
+FIXTURE = fits.ROOT / "tests" / "cases" / "multiplier" / "op.csv"
 RUNS = fits.ROOT / "build" / "analysis" / "multiplier"
 COMMAND = "python3 -m northresh_cells.analysis multiplier"
 HEADER = f"# written by {COMMAND} --simulate"

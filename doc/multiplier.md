@@ -20,7 +20,7 @@ I_b is 20 nA. The output mirror M9 and M11 takes the tail's 10/4 um mirror cell 
 
 ## Hand analysis
 
-`python3 -m northresh_cells.analysis multiplier` solves the operating point of the core, tail and loads from the fits of equations (10) and (11) described in "Hand analysis and sizing of ulv_opamp" (section Device model). The tail's gate comes from a reference diode of the tail's size carrying I_b, and the tail current then follows from the tail's real drain-source voltage. The common source is found where the four core currents equal the tail current, and each drain where its DTMOS load carries the current of its two core devices. kappa is gm V_t / I of the fitted model, which is 1/n, and kappa_b is the slope of ln I against the source-body voltage at the core's own forward body bias. With `--simulate` it runs one ngspice process a corner (two at a time, one thread each) on M1 with its terminals held at the hand's bias and rewrites tests/cases/analysis/multiplier_op.csv. The command exits 1 while any coupling misses its 10 percent or the tail misses its headroom.
+`python3 -m northresh_cells.analysis multiplier` solves the operating point of the core, tail and loads from the fits of equations (10) and (11) described in "Hand analysis and sizing of ulv_opamp" (section Device model). The tail's gate comes from a reference diode of the tail's size carrying I_b, and the tail current then follows from the tail's real drain-source voltage. The common source is found where the four core currents equal the tail current, and each drain where its DTMOS load carries the current of its two core devices. kappa is gm V_t / I of the fitted model, which is 1/n, and kappa_b is the slope of ln I against the source-body voltage at the core's own forward body bias. With `--simulate` it runs one ngspice process a corner (two at a time, one thread each) on M1 with its terminals held at the hand's bias and rewrites tests/cases/multiplier/op.csv, which no rebuilt check compares with a fresh run. The command exits 1 while any coupling misses its 10 percent or the tail misses its headroom.
 
 Every figure in this section was printed by `python3 -m northresh_cells.analysis multiplier --simulate` on the working tree of commit 3415b02 with the multiplier files not yet committed.
 
@@ -160,7 +160,7 @@ The analysis's ideal ratio kappa_b / (1 - kappa) reads 0.79 to 1.03 over the sam
 
 ## Open items
 
-The output at zero input is far from any pinch budget. It reaches 0.31 of the full-scale output at ss_cold and 0.24 at tt_cold, against the 0.05 that the tile's lag, offset and this output must share. Its cause is the mirrors' drain-induced barrier lowering. At zero input da sits at -31 mV at ss_cold and +200 mV at ff_hot, and nm at +70 mV and -16 mV, while IOUT is held at 0 V, so M8, M10 and M11 copy their diodes at drain voltages 30 to 200 mV apart, and each sub-threshold copy moves by several percent. The full scale at 50 mV is only about 13 percent of I_b, which turns a percent of mirror error into a tenth of full scale. Longer mirrors help only in part. With the mult deck run by `ngspice -b` on copies of the schematic netlist at the six corners, the zero-input ratio read:
+The output at zero input is far from any pinch budget. It reaches 0.31 of the full-scale output at ss_cold and 0.24 at tt_cold, against the 0.05 that the tile's lag, offset and this output must share. Its cause is the mirrors' drain-induced barrier lowering. At zero input da sits at -31 mV at ss_cold and +200 mV at ff_hot, and nm at +70 mV and -16 mV, while IOUT is held at 0 V, so M8, M10 and M11 copy their diodes at drain voltages 30 to 200 mV apart, and each sub-threshold copy moves by several percent. The full scale at 50 mV is only about 13 percent of I_b, which turns a percent of mirror error into a tenth of full scale. Longer mirrors help only in part. With the mult deck run by `ngspice -b` in signoff's run folders of the six corners, on copies of the schematic netlist with the cells swapped by a scratch script that is not kept, the zero-input ratio read:
 
 | loads (DTMOS pfet) | output mirror (nfet) | zero_ratio, least to greatest | k_ratio, least to greatest |
 |---|---|---|---|
@@ -168,6 +168,24 @@ The output at zero input is far from any pinch budget. It reaches 0.31 of the fu
 | 10/1 um | 10/1 um | 0.097 to 0.354 | 0.903 to 1.057 |
 | 10/4 um | 10/4 um | 0.005 to 0.137 | 0.901 to 0.951 |
 | 10/8 um | 10/8 um | 0.009 to 0.175 | 0.805 to 0.936 |
+| 20/4 um | 20/4 um | 0.015 to 0.133 | 0.926 to 0.965 |
+| 40/8 um | 40/8 um | 0.005 to 0.110 | 0.915 to 0.971 |
+| 40/8 um | 20/8 um | 0.016 to 0.072 | 0.912 to 0.967 |
+| 40/8 um | 80/8 um | 0.002 to 0.152 | 0.918 to 0.974 |
+| 80/8 um | 80/8 um | 0.002 to 0.160 | 0.902 to 0.989 |
+| 10/1 um, copied into db, with IOUT on db | none | 0.144 to 3.19 | 0.960 to 0.996 |
+| 10/4 um, copied into db, with IOUT on db | none | 0.051 to 1.37 | 0.928 to 0.991 |
 
-Longer loads lower da, which squeezes the core's drain-source voltage, so k_ratio falls at ss_cold. The output stage needs drains held at the diodes' level (for instance a second output path that cancels the first copy's error) before the project's own rows can be written. Neither of the project's own rows, on tail_ratio and zero_ratio, stands in signoff/multiplier.toml yet, because a row of the project's own must be met when it is added, and the zero-input row is not. The tail ratio reads 0.905 to 1.013, and its limit from the 3 V_t rule is not derived yet. Crossings at 0.45 V on the schematic have not been run.
+Longer loads lower da, which squeezes the core's drain-source voltage, so k_ratio falls at ss_cold unless the loads are widened with them. Wide, long loads with a 20/8 um output mirror bring the worst zero-input ratio from 0.31 to 0.072. The output mirror's width trades the cold corners against the hot ones, because nm follows the nfet's VGS, which falls with temperature, so no simple mirror found here reaches a few hundredths at every corner. They were not adopted in the schematic, because the hand analysis with 40/8 um loads (four 10 um fingers in the fits) puts the core's drain-source voltage at 63 mV at ss_cold with 0.45 V, under 3 V_t, against 100.5 mV with the 10/1 um loads. These two figures come from the analysis's operating point run with its load size changed in a scratch session, on the same tree. The last two rows take the output from db itself, as an active load, so that one mirror stands between the core and IOUT. The core devices on db then see IOUT's voltage and the others da's, and the output at zero input grows to several times the full scale at the hot corners. With da and db equal at zero input, the copies M8 and M10 see drains at 0 V and at nm against the same diode level, so their errors differ only by nm's height above IOUT, and M11 adds an error of the same sign. To first order the output at zero input is (I_b/2) nm (1/V_Dp + 1/V_Dn), where V_D is each mirror's drain-induced barrier lowering voltage, and only nm sets it. nm is VSS plus the nfet diode's VGS at I_b/2, which moves by about 90 mV over the corners, so with V_D of a few volts no simple mirror holds the output under a few percent of I_b/2. The output stage needs nm held at IOUT's level, for instance by a regulated mirror, before the project's own rows can be written. Neither of the project's own rows, on tail_ratio and zero_ratio, stands in signoff/multiplier.toml yet. A row of the project's own cannot stand on the pending list, and until the layout exists its item on the extracted netlist fails, so both rows must come with the layout, and the zero-input row needs the output stage first. For the tail, a tail at exactly 3 V_t passes 1 - e^-3 = 0.950 of its current, and its reference diode sits at VDS = VGS, about 0.35 V at ss_cold, against the tail's 71 mV, which costs exp(-0.28 V / 3.66 V) = 0.93 with the fitted V_D of the 10/4 um nfet. A limit of 0.88 would follow at 0.5 V, but the bench reads 0.868 at ss_cold with 0.45 V while the tail still holds 77.5 mV, so the limit must also take the reference's VGS at the crossing into account.
+
+## Crossings
+
+`signoff sim cells/ulv_multiplier/crossings.toml mult --corner CROSSING --schematic` on the tree of the figures above read:
+
+| crossing | k_ratio | quadrants | linearity (%) | zero_ratio | tail VDS (mV) | tail ratio | junction (mV) | I_b (nA) | supply (nA) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold, 0.45 V | 0.854 | 4 | 8.32 | 0.495 | 77.5 | 0.868 | 172.0 | 17.35 | 71.8 |
+| ff_hot, 0.45 V | 1.011 | 4 | 5.31 | 0.053 | 197.8 | 1.001 | 51.7 | 20.02 | 91.9 |
+
+Both crossings meet k_ratio_low, k_ratio_high and quadrants on the schematic, and the tail keeps 3 V_t (70.6 mV at 0 C) at ss_cold with 0.45 V, as the analysis predicts (76.1 mV). The zero-input output reaches half the full scale there.
 

@@ -55,5 +55,5 @@ In that CI run (`.ci/run` on a fresh clone of a33e783 with an empty HOME, 19.5 m
 
 `signoff run -j 4 -v signoff/comparator.toml` on the extracted ct_comparator (4,006 resistors and 392 fF of wiring), in the working tree that became the landing of the comparator, took 376 s for the spec check's 54 runs with 4 jobs, about 24 minutes of one core, while other simulations ran beside it. ct_offset was the largest share: one sample took 22 s with its first sweep (0.5 mV and then 5 uV steps), and 10 s after the sweep was cut to 1 mV and then 20 uV steps, which moved that sample's offset by 3.4 uV. The 4 ms ramp of ct_hyst and the 220 us step of ct_step are the other long runs. The comparator runs beside the op-amp under `make -j`, so CI's wall time is still set by the op-amp.
 
-The latches made the comparator's configuration the longest of CI's. Their decks run with tight tolerances (doc/comparator.md, section Latch comparators), and each latch_offset sample is 13 transient runs of 40 us. `signoff run -v signoff/comparator.toml` with both latches, on the working tree that landed them, took 12.7 minutes in all and 84 minutes of one core, while a helper's simulations ran beside it. In an earlier run of the same benches at ngspice's default tolerances, with 16 halvings and steps limited to 1 ns and 0.5 ns in the step and kick benches, one latch_offset sample took about 3.8 minutes on the extracted netlist and the run was stopped after 35 minutes.
+The latches made the comparator's configuration the longest of CI's. Their decks run with tight tolerances (doc/comparator.md, section Latch comparators), and each latch_offset sample is 13 transient runs of 40 us. `signoff run -v signoff/comparator.toml` with both latches, on the working tree that landed them, took 12.7 minutes in all and 84 minutes of one core, while a helper's simulations ran beside it. In CI's run of 3415b02 (`.ci/run` on a fresh clone with an empty HOME), the whole job took 28 minutes, of which pytest took 513 s, and the comparator's SIGNOFF PASS came last, after the op-amp's. In an earlier run of the same benches at ngspice's default tolerances, with 16 halvings and steps limited to 1 ns and 0.5 ns in the step and kick benches, one latch_offset sample took about 3.8 minutes on the extracted netlist and the run was stopped after 35 minutes.
 
