@@ -25,6 +25,13 @@ def names(config):
     return list(cells)
 
 
+def require(rows, names):
+    """Fails where a block's (instance, cell, nets) rows name a cell that the catalogue does not list."""
+    missing = sorted({cell for _, cell, _ in rows if cell not in names})
+    if missing:
+        raise CatalogueError(f"the catalogue lacks {', '.join(missing)}")
+
+
 def cells(config, kit="sky130"):
     return [build(name, kit=kit) for name in names(config)]
 

@@ -34,9 +34,7 @@ def instances(sizing, names):
         if instance in FIRST_STAGE:
             rows.append((instance, cell, nets | CHANGES.get(instance, {})))
     rows += [("XINV1", INVERTERS[0], {"A": "o1", "Y": "n1"}), ("XINV2", INVERTERS[1], {"A": "n1", "Y": "OUT"})]
-    missing = [cell for _, cell, _ in rows if cell not in names]
-    if missing:
-        raise ValueError(f"the catalogue lacks {', '.join(missing)}")
+    catalogue.require(rows, names)
     return rows
 
 

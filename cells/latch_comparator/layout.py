@@ -188,11 +188,16 @@ def route(placed, layout):
         key = "VSS_LOW" if net == "VSS" and end == rails["VSS_LOW"] else net
         spans.setdefault(key, []).append(x)
 
+    missing = [net for net in (*EDGE_LEFT, *EDGE_RIGHT, *SHIELDED, "VDD", "VSS", "VSS_LOW") if net not in spans]
+    if missing:
+        raise LayoutError(f"no pin reaches {', '.join(missing)}")
+
     # trunks and rails, the nets of the ports taken to the edges
     edge_left = snap(left - EDGE_GAP)
     edge_right = snap(right + EDGE_GAP)
     strap_x = snap(right + EDGE_GAP / 2)
     pins = {}
+
     # the trunks of each pair of nets span the same length, so that their wiring loads them alike
     for pair in (("dip", "din"), ("OUTP", "OUTN")):
         both = [x for net in pair for x in spans[net]]
@@ -218,9 +223,6 @@ def route(placed, layout):
             x2 = strap_x
         router.horizontal("m4", y, x1 - (PIN_LENGTH if net in EDGE_LEFT else 0),
                           x2 + (PIN_LENGTH if net in EDGE_RIGHT else 0), "VSS" if net == "VSS_LOW" else net)
-    missing = [net for net in (*EDGE_LEFT, *EDGE_RIGHT, "VDD", "VSS", "VSS_LOW") if net not in spans]
-    if missing:
-        raise LayoutError(f"no pin reaches {', '.join(missing)}")
 
     # the two VSS rails joined on a metal3 strap beyond the right edge of the cells
     router.via("m3", strap_x, rails["VSS"], "VSS")

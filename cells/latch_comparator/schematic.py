@@ -52,9 +52,7 @@ def instances(flavour, names):
         raise ValueError(f"no latch flavour '{flavour}': {', '.join(FLAVOURS)}")
     pair = ("XPAIR", FLAVOURS[flavour][1], {"DA": "dip", "GA": "INP", "DB": "din", "GB": "INN", "S": "cs"})
     rows = COMMON[:5] + [pair] + COMMON[5:]
-    missing = sorted({cell for _, cell, _ in rows if cell not in names})
-    if missing:
-        raise ValueError(f"the catalogue lacks {', '.join(missing)}")
+    catalogue.require(rows, names)
     return rows
 
 

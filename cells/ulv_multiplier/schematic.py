@@ -46,9 +46,7 @@ def instances(choice, names):
         # M9 and M11 turn db's copy round and take it from IOUT
         ("XOUTN", cells["output"], {"REF": "nm", "OUT1": "IOUT", "S": "VSS"}),
     ]
-    absent = sorted({cell for _, cell, _ in rows if cell not in names})
-    if absent:
-        raise ValueError(f"the catalogue lacks {', '.join(absent)}")
+    catalogue.require(rows, names)
     return rows
 
 

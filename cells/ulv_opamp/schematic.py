@@ -84,9 +84,7 @@ def instances(sizing, names):
          {"REF": "b14", "OUT1": "OUT", "S": "VSS"}),
         ("XMILLER", miller_cell(names, sizing["cc_pf"] * 1e-12), {"TOP": "o1", "BOT": "OUT"}),
     ]
-    missing = [cell for _, cell, _ in rows if cell not in names]
-    if missing:
-        raise ValueError(f"the catalogue lacks {', '.join(missing)}")
+    catalogue.require(rows, names)
     return rows
 
 

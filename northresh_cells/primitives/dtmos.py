@@ -172,7 +172,7 @@ def paint_device(layout, flavour, finger, l, fingers, origin=0.0, strap=True):
     row = paint_row(layout, facts, finger, l, fingers, origin)
     gate_li, source_bus, drain_bus = row.gate_li, row.source_bus, row.drain_bus
 
-    # inner ring on the body, strapped to the gate bar at both ends
+    # inner ring on the body, strapped to the gate bar at both ends unless the body is a port
     inner_outer, inner_li = paint_ring(layout, facts["body"], row.inner)
     if strap:
         layout.paint("li", Box(inner_li[2].x1, gate_li.y1, inner_li[3].x2, gate_li.y2))

@@ -1,6 +1,6 @@
 from .. import sizes
-from ..kit import check_kit, snap
-from ..layout import Box, Layout
+from ..kit import check_kit
+from ..layout import Layout
 from . import rules
 from .cell import Cell
 from .dtmos import FLAVOURS, check_sizes, fingers_of, gate_pad, paint_row
@@ -8,7 +8,6 @@ from .guard_ring import mcon_pad, paint_ring
 
 PORTS = {"n": ["D", "G", "S", "VSS"], "p": ["D", "G", "S", "VDD", "VSS"]}
 BODIES = {"n": "VSS", "p": "VDD"}
-PAD = 0.6
 
 
 def _plain(flavour, w, l, fingers, kit):
@@ -19,7 +18,7 @@ def _plain(flavour, w, l, fingers, kit):
     name = sizes.name(f"plain_{flavour}fet", w=w, l=l, f=fingers)
     layout = Layout(name)
     row = paint_row(layout, facts, finger, l, fingers)
-    ports = {"D": row.drain_bus, "G": gate_pad(layout, row, PAD), "S": row.source_bus}
+    ports = {"D": row.drain_bus, "G": gate_pad(layout, row), "S": row.source_bus}
 
     # the pfet's n-well and its n-tap ring on VDD
     guard = row.inner

@@ -129,7 +129,7 @@ The preamplifier is clocked from CLKD, one inverter after the latch tail, on pur
 
 ### Sizes
 
-The lvt pair at analog ground has VGS = 0.25 V, so its current is set by the pair itself: the 8 um a side of latch_comparator passes 0.54 nA at ss_cold and 43 nA at ff_hot. The preamplifier's tail passes 124 nA at ss_cold and 1.5 uA at ff_hot, so for the lvt pair it is a switch. The native pair conducts microamperes at VGS = 0, so its current is the tail's, and at that current its common source sits well above VSS. With 50 nA a device, a native device of the catalogue's pair (4 um, 0.5 um long, four fingers) has its source 0.16 V above its gate at ss_cold and 0.25 V at ff_hot, within 90 mV of the precharged drains, so the pair would work in triode with no gain. At 0.9 um, the longest length the kit models, and eight 1 um fingers, the source sits 0.02 V above the gate at ss_cold and 0.15 V at ff_hot. latch_comparator_nvt therefore uses pair cells 0.9 um long. The precharge pfets are off during the evaluation with VGS = 0, and their leakage works against the lvt pair's current. At ff_hot a 2/0.75 um pfet leaks 6.1 nA against the pair's 43 nA, while at L = 0.35 um it would leak 137 nA and dip and din would not fall, so every pfet is 0.75 um long. These device figures are from `python3 cells/latch_comparator/crosscheck.py bench benches/studies/latch_devices.sp --corner ss_cold tt_cold ff_hot`.
+The lvt pair at analog ground has VGS = 0.25 V, so its current is set by the pair itself: the 16 um a side of latch_comparator passes 1.07 nA at ss_cold and 85.6 nA at ff_hot. The preamplifier's tail passes 124 nA at ss_cold and 1.5 uA at ff_hot, so for the lvt pair it is a switch. The native pair conducts microamperes at VGS = 0, so its current is the tail's, and at that current its common source sits well above VSS. With 50 nA a device, a native device of the catalogue's pair (4 um, 0.5 um long, four fingers) has its source 0.16 V above its gate at ss_cold and 0.25 V at ff_hot, within 90 mV of the precharged drains, so the pair would work in triode with no gain. At 0.9 um, the longest length the kit models, and eight 1 um fingers, the source sits 0.02 V above the gate at ss_cold and 0.15 V at ff_hot. latch_comparator_nvt therefore uses pair cells 0.9 um long. The precharge pfets are off during the evaluation with VGS = 0, and their leakage works against the lvt pair's current. At ff_hot a 2/0.75 um pfet leaks 6.1 nA against the pair's 85.6 nA, while at L = 0.35 um it would leak 137 nA and dip and din would not fall, so every pfet is 0.75 um long. These device figures are from `python3 cells/latch_comparator/crosscheck.py bench benches/studies/latch_devices.sp --corner ss_cold tt_cold ff_hot` on the working tree of d86fc38, whose deck gives every finger a line of its own.
 
 No bias pin is needed. The native preamplifier's current is set by one plain nfet cell with its gate on CLKD, which the corners move from 124 nA to 1.5 uA. A mirrored tail would hold it constant but needs an IBIAS pin and a clocked switch in series, and both latches decide at every corner without it.
 
