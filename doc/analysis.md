@@ -131,7 +131,7 @@ At ss_hot with the MIM low the pole that sets the phase margin is the NMOS mirro
 
 ## Output stage
 
-M11's current sets the output pole, gm10 over the 10 pF load, and nothing else in the loop needs it. The slew of a 10 mV step does not: the buffer's time constant is 1/(2 pi UGF), about 5 us at 32 kHz, so a 10 mV step asks at most 2 mV/us. The first stage can slew its 20 nA tail into 1.05 pF at 19 mV/us and M11 its 1.2 uA into 10 pF at 120 mV/us, so neither limits. The ratio is set from the phase budget at ff_cold, the corner of the highest unity-gain frequency and the least margin. With M11 at 40 times M14 the poles of `python3 -m northresh_cells.analysis poles --simulate --corner ff_cold` took, at 36.4 kHz, 11.0 degrees at d5, 5.4 at d2, 3.2 at b14, 2.3 at ibias and 1.0 at d4 and the zero, 22.9 degrees in all, and the output pole at 297 kHz took 7.0 degrees, for 61.2 degrees in the fitted loop and 58.1 on the loop bench. For 60 degrees on the bench with about 1.5 degrees to spare, the output pole may take no more than 5 degrees, so it must lie above 36.4 kHz / tan(5 deg) = 416 kHz. gm10 follows M10's current, so the ratio must rise by 416 / 297 = 1.40, from 40 to 56, and the search takes 60. The same command on the product gives the output pole at 405 kHz and 5.1 degrees at ff_cold, and the loop bench 61.2 degrees. The cost is 0.4 uA of supply current (1.38 uA at ff_hot against 0.95 uA).
+M11's current sets the output pole, gm10 over the 10 pF load, and nothing else in the loop needs it. The slew of a 10 mV step does not: the buffer's time constant is 1/(2 pi UGF), about 5 us at 32 kHz, so a 10 mV step asks at most 2 mV/us. The first stage slews at no more than its 20 nA tail over the 1.05 pF Miller capacitor, 19 mV/us, and M11 its 1.2 uA into 10 pF at 120 mV/us, so neither limits. The ratio is set from the phase budget at ff_cold, the corner of the highest unity-gain frequency and the least margin. With M11 at 40 times M14 the poles of `python3 -m northresh_cells.analysis poles --simulate --corner ff_cold` took, at 36.4 kHz, 11.0 degrees at d5, 5.4 at d2, 3.2 at b14, 2.3 at ibias and 1.0 at d4 and the zero, 22.9 degrees in all, and the output pole at 297 kHz took 7.0 degrees, for 61.2 degrees in the fitted loop and 58.1 on the loop bench. For 60 degrees on the bench with about 1.5 degrees to spare, the output pole may take no more than 5 degrees, so it must lie above 36.4 kHz / tan(5 deg) = 416 kHz. gm10 follows M10's current, so the ratio must rise by 416 / 297 = 1.40, from 40 to 56, and the search takes 60. The same command on the product gives the output pole at 405 kHz and 5.1 degrees at ff_cold, and the loop bench 61.2 degrees. The cost is 0.4 uA of supply current (1.38 uA at ff_hot against 0.95 uA).
 
 Poles of the product (M11 at 60 times, 1.05 pF) from the same command, ngspice side only, in kHz:
 

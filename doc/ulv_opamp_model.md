@@ -4,7 +4,7 @@ cells/ulv_opamp/ulv_opamp.va is a Verilog-A model of ulv_opamp for system simula
 
 ## Structure
 
-The differential input, plus the offset, drives a transconductor whose current is limited by a tanh into a 1 Mohm integrator, which sets the DC gain and the dominant pole. The current limit gives a slew rate of IBIAS over the Miller capacitor (20 nA and 1.05 pF, 19 V/ms). Two coincident poles follow, placed so that the loop gain of the unity-gain buffer crosses 0 dB at the measured UGF with the measured phase margin. A single second pole placed the same way overshoots a 10 mV step by 6.8 percent where the schematic overshoots by 5.4 percent, because the transistor loop collects its excess phase from several poles above the UGF.
+The differential input, plus the offset, drives a transconductor whose current is limited by a tanh into a 1 Mohm integrator, which sets the DC gain and the dominant pole. The current limit gives the model a slew rate of IBIAS over the Miller capacitor (20 nA and 1.05 pF, 19 V/ms). The transistor netlist slews more slowly, so the model settles a large step sooner than the circuit and is no guide to large-signal timing. Two coincident poles follow, placed so that the loop gain of the unity-gain buffer crosses 0 dB at the measured UGF with the measured phase margin. A single second pole placed the same way overshoots a 10 mV step by 6.8 percent where the schematic overshoots by 5.4 percent, because the transistor loop collects its excess phase from several poles above the UGF.
 
 The output follows the last pole within VDD minus the high swing margin and VSS plus the low swing margin, both as measured by the swing bench, so the open-loop output reaches each limit exactly. The output current is limited to the current of M11 (60 times IBIAS, 1.2 uA) when sinking and to source_current when sourcing, and it is drawn from VDD or returned to VSS. The quiescent current flows from VDD to VSS, and the IBIAS pin is a diode to VDD, so the supply current with 20 nA sunk at IBIAS equals the supply bench's figure. The model has no temperature dependence other than that of the bias diode, and it is fitted for a 10 pF load and 20 nA of bias.
 
